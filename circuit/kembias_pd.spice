@@ -1,0 +1,108 @@
+.subckt kembias_pd vdd vss pd vp vpf vn vsu ird vgf ifb vbias vcas
+
+* pd input buffer
+* 1 um drives the vp clamp gate in a few ns
+xinputp pdbar pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* half the pfet width puts the trip near mid-supply
+xinputn pdbar pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* 4 um charges the 0.5 pf of clamp gates in a few ns
+xdrivep pddrive pdbar vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* half the pfet width puts the trip near mid-supply
+xdriven pddrive pdbar vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* supply detector
+* wide diode runs near threshold, so the trip tracks vtp plus vtn
+xdrop sense sense vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 3 mohm keeps the detector near 0.3 ua
+xsenseres sense vss vss sky130_fd_pr__res_high_po w=0.35 l=3000
+* 0.2 pf stops sense from following a fast supply edge through the gate capacitance
+xsensecap sense vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* long l makes the hold pull-up a small fraction of the sense current
+xmirror hold sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* strong against the mirror, so hold falls sharply at the trip
+xsense hold sense vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* delay
+* minimum switch, it opens the resistor in pd to save 0.35 ua
+xcharge charge pddrive vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 5 mohm on 10 pf gives about 50 us to the schmitt trip
+xdelayres charge delay vss sky130_fd_pr__res_high_po w=0.35 l=5000
+* four 35 um plates, about 10 pf
+xdelaycap delay vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35 m=4
+* minimum size empties 10 pf well inside a pd pulse
+xreset delay pddrive vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 2 um empties the node during the short hold pulse of a fast supply return
+xhold delay hold vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* minimum, it only lets the node follow a falling supply
+xdump delay vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum size. when vdd collapses, the charge left on delay lifts hold through
+* this device, so xhold clears the node with no supply to run the detector.
+xcollapse hold vdd delay vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* schmitt trigger
+* long l limits the crossover current while delay ramps slowly
+xschmittp1 upper delay vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* long l limits the crossover current while delay ramps slowly
+xschmittp2 schmitt delay upper vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* long l limits the crossover current while delay ramps slowly
+xschmittn2 schmitt delay lower vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* long l limits the crossover current while delay ramps slowly
+xschmittn1 lower delay vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* sets the rising trip near 0.64 vdd against xschmittn1
+xfeedn vdd schmitt lower vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* kept weak so the falling trip stays above 0.5 v. a delay node that a supply
+* dip left partly charged then still restarts the window.
+xfeedp vss schmitt upper vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* window buffer
+* drives the bypass pfet gates in about 1 ns
+xbarp windowbar schmitt vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* half the pfet width puts the trip near mid-supply
+xbarn windowbar schmitt vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* drives the bypass nfet gates in about 1 ns
+xwindowp window windowbar vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* half the pfet width puts the trip near mid-supply
+xwindown window windowbar vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* clamps
+* 120 um holds 100 ua within about 5 mv, l=0.3 keeps the off leakage near 50 pa
+xclampvp vp pdbar vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.3 m=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 32 um holds 100 ua within about 5 mv, l=0.3 keeps the off leakage under 0.2 na
+xclampvn vn pddrive vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* sized as the vn clamp
+xclampvsu vsu pddrive vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* sized as the vn clamp
+xclampird ird pddrive vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* sized as the vn clamp
+xclampifb ifb pddrive vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* sized as the vn clamp
+xclampvbias vbias pddrive vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* sized as the vn clamp
+xclampvcas vcas pddrive vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* filter bypass
+* the pfet wells sit on vp and ird rather than vdd. without body effect the gates
+* stay under 5 kohm at ss 1.62 v, where a well on vdd leaves 15 kohm near 0.9 v.
+* 10 um nfet carries the low end of the vp range
+xbypassvpn vp window vpf vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 20 um pfet carries the high end, injection stays near 0.1 mv on 40 pf
+xbypassvpp vp windowbar vpf vp sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* 10 um nfet helps at high vdd
+xbypassirdn ird window vgf vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 20 um pfet carries most of the ird range
+xbypassirdp ird windowbar vgf ird sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* wiring
+cw_pdbar pdbar vss 5f
+cw_pddrive pddrive vss 20f
+cw_sense sense vss 2f
+cw_hold hold vss 2f
+cw_charge charge vss 2f
+cw_delay delay vss 5f
+cw_upper upper vss 1f
+cw_lower lower vss 1f
+cw_schmitt schmitt vss 2f
+cw_windowbar windowbar vss 5f
+cw_window window vss 5f
+
+.ends kembias_pd

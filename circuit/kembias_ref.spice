@@ -1,0 +1,87 @@
+* kembias_ref: constant-gm reference, start-up and the cascoded pmos output array
+
+* one string of the reference pair: 14 fingers of the lna device in series
+.subckt kembias_string d g s b
+* each finger is m1's own 5 um x 0.15 um, so the string shares m1's model bin
+xf1  d   g n1  b sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=1 m=1
+xf2  n1  g n2  b sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=1 m=1
+xf3  n2  g n3  b sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=1 m=1
+xf4  n3  g n4  b sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=1 m=1
+xf5  n4  g n5  b sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=1 m=1
+xf6  n5  g n6  b sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=1 m=1
+xf7  n6  g n7  b sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=1 m=1
+xf8  n7  g n8  b sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=1 m=1
+xf9  n8  g n9  b sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=1 m=1
+xf10 n9  g n10 b sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=1 m=1
+xf11 n10 g n11 b sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=1 m=1
+xf12 n11 g n12 b sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=1 m=1
+xf13 n12 g n13 b sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=1 m=1
+xf14 n13 g s   b sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=1 m=1
+.ends kembias_string
+
+.subckt kembias_ref vdd vss vp vpc vn vsu vpf ird ifb ifr ivc
+
+* pair, side a: two strings, diode connected
+* 14 fingers in series at 3.6 ua put a string at m1's inversion level (about 1.4 ua a square)
+xa1 vn vn vss vss kembias_string
+xa2 vn vn vss vss kembias_string
+
+* pair, side b: eight strings over rref (k = 4)
+* 28 and 112 fingers hold the pair's offset near 1.3 mv, about 2 % of gm
+xb1 vp vn ns vss kembias_string
+xb2 vp vn ns vss kembias_string
+xb3 vp vn ns vss kembias_string
+xb4 vp vn ns vss kembias_string
+xb5 vp vn ns vss kembias_string
+xb6 vp vn ns vss kembias_string
+xb7 vp vn ns vss kembias_string
+xb8 vp vn ns vss kembias_string
+
+* rref sets gm of m1 through gm = 1/r scaling
+xrref ns vss vss sky130_fd_pr__res_high_po w=2.85 l=93.5 mult=1 m=1
+
+* pmos mirror, 1:1, lvt for headroom at 1.62 v
+* unit is 8 um x 2 um at 3.6 ua; two units a branch give 32 um^2 a side
+xpa pa vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
+xca vn vpc pa vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
+xpb pb vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
+xcb vp vpc pb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
+* wide-swing diode: vp is taken from the cascode drain
+
+* cascode bias: quarter-width unit over one string of the pair
+xpc vpc vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+xnc vpc vn vss vss kembias_string
+
+* start-up, with no zero-current solution
+* the injector must pull vp and the bypassed cf down within a few us
+* long pull-up keeps the idle current near 0.3 ua
+xsup vsu vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 mult=1 m=1
+* weak sense device only beats the pull-up once vn is near its running value
+xsdn vsu vn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 mult=1 m=1
+xsinj vp vsu vn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1
+
+* output array from the filtered gate vpf, same unit as the mirror
+* the follower cascodes are a quarter of their units to keep the x nodes light
+* 36 units for the replica, 24 and 4 for the two followers (6:1), 2 for vcas
+xprep prep vpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=36 m=36
+xcrep ird vpc prep vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=36 m=36
+xpfb pfb vpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=24 m=24
+xcfb ifb vpc pfb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=6 m=6
+xpfr pfr vpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=4 m=4
+xcfr ifr vpc pfr vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1 m=1
+xpvc pvc vpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
+xcvc ivc vpc pvc vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
+
+* wire estimates
+cw_vp vp vss 20f
+cw_vn vn vss 20f
+cw_vpc vpc vss 10f
+cw_ns ns vss 10f
+cw_pa pa vss 5f
+cw_pb pb vss 5f
+cw_vsu vsu vss 3f
+cw_prep prep vss 10f
+cw_pfb pfb vss 5f
+cw_pfr pfr vss 3f
+cw_pvc pvc vss 3f
+.ends kembias_ref

@@ -1,0 +1,216 @@
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
+import measure  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+# raw reader
+
+def test_read_raw_real_case():
+    data = measure.read_raw(case("noise_rf.raw"))
+    assert data["frequency"][0] == pytest.approx(2.4e9)
+    assert data["onoise_rport"][0] == pytest.approx(2e-9)
+
+
+def test_read_raw_complex(tmp_path):
+    path = tmp_path / "ac.raw"
+    path.write_text(
+        "Title: t\nPlotname: AC Analysis\nFlags: complex\nNo. Variables: 2\nNo. Points: 2\n"
+        "Variables:\n\t0\tfrequency\tfrequency\n\t1\tv(va)\tvoltage\nValues:\n"
+        " 0\t1.0e+00,0.0e+00\n\t2.0e+00,-3.0e+00\n"
+        " 1\t1.0e+01,0.0e+00\n\t4.0e+00,5.0e+00\n")
+    data = measure.read_raw(str(path))
+    assert data["va"][1] == complex(4, 5)
+    assert data["v(va)"][0] == complex(2, -3)
+
+
+def test_read_raw_truncated_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(case("noise_rf_truncated.raw"))
+
+
+def test_read_raw_missing_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(str(tmp_path / "absent.raw"))
+
+
+def test_read_raw_garbled_value_fails(tmp_path):
+    path = tmp_path / "bad.raw"
+    path.write_text(
+        "Title: t\nPlotname: x\nFlags: real\nNo. Variables: 2\nNo. Points: 1\n"
+        "Variables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\nValues:\n 0\t0.0\n\tnonsense\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(str(path))
+
+
+# noise bookkeeping
+
+def test_device_totals_drop_parts():
+    data = measure.read_raw(case("noise_rf.raw"))
+    totals = measure.device_totals(data.keys())
+    assert sorted(totals) == sorted([
+        "onoise.m.xdut.xcore.xbuf.xf.msky130_fd_pr__nfet_03v3_nvt",
+        "onoise_r.xdut.xcore.xbuf.xriso.rsky130_fd_pr__res_generic_po",
+        "onoise_r.xlna.rchoke",
+        "onoise_rport",
+    ])
+
+
+def test_noise_power_by_instance():
+    data = measure.read_raw(case("noise_rf.raw"))
+    assert measure.noise_power(data, "xdut.")[0] == pytest.approx(0.3e-9 ** 2 + 0.4e-9 ** 2)
+    assert measure.noise_power(data, "xlna.rchoke")[0] == pytest.approx(0.5e-9 ** 2)
+    with pytest.raises(measure.MeasureError):
+        measure.noise_power(data, "xnothing.")
+
+
+def test_added_noise_figure():
+    assert measure.added_noise_figure_db(2.0, 1.0) == pytest.approx(10 * math.log10(2))
+    assert measure.added_noise_figure_db(4.0, 1.0) == pytest.approx(10 * math.log10(4 / 3))
+    with pytest.raises(measure.MeasureError):
+        measure.added_noise_figure_db(1.0, 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.added_noise_figure_db(1.0, -0.1)
+
+
+def test_bench_noise_rf_case():
+    figures = measure.bench_noise_rf(CASES)
+    total = 2.121320343559643e-09 ** 2
+    chain = 0.3e-9 ** 2 + 0.4e-9 ** 2
+    choke = 0.5e-9 ** 2
+    assert figures["nf_added_db"] == pytest.approx(10 * math.log10(total / (total - chain)))
+    assert figures["nf_choke_db"] == pytest.approx(10 * math.log10(total / (total - choke)))
+    assert figures["nf_db"] == pytest.approx(10 * math.log10(total / 4e-18))
+
+
+# band integral
+
+def test_integrate_flicker_and_white():
+    frequency = np.logspace(3, 7, 81)
+    assert measure.integrate_band(frequency, 1e-10 / frequency, 1e4, 1e6) == \
+        pytest.approx(1e-10 * math.log(100), rel=1e-9)
+    assert measure.integrate_band(frequency, np.full(81, 2e-18), 1e4, 1e6) == \
+        pytest.approx(2e-18 * (1e6 - 1e4), rel=1e-9)
+    assert measure.integrate_band(frequency, 1e-30 * frequency ** 2, 1e4, 1e6) == \
+        pytest.approx(1e-30 * (1e18 - 1e12) / 3, rel=1e-9)
+
+
+def test_integrate_band_outside_sweep_fails():
+    frequency = np.logspace(4.5, 7, 20)
+    with pytest.raises(measure.MeasureError):
+        measure.integrate_band(frequency, np.ones(20), 1e4, 1e6)
+
+
+# settling
+
+def test_settle_rising_and_falling():
+    time = np.linspace(0, 500e-6, 50001)
+    tau = 10e-6
+    rising = 1 - np.exp(-time / tau)
+    falling = 1 + np.exp(-time / tau)
+    expected = tau * math.log(100)
+    assert measure.settle_time(time, rising, 0.0, final=1.0) == pytest.approx(expected, rel=1e-3)
+    assert measure.settle_time(time, falling, 0.0, final=1.0) == pytest.approx(expected, rel=1e-3)
+
+
+def test_settle_counts_from_start_and_takes_last_exit():
+    time = np.linspace(0, 400e-6, 40001)
+    value = np.ones_like(time)
+    value[(time > 50e-6) & (time < 60e-6)] = 1.05
+    value[(time > 120e-6) & (time < 130e-6)] = 0.95
+    settle = measure.settle_time(time, value, 20e-6, final=1.0)
+    assert settle == pytest.approx(130e-6 - 20e-6, abs=0.05e-6)
+
+
+def test_settle_unsettled_fails():
+    time = np.linspace(0, 100e-6, 1001)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, 1 - np.exp(-time / 50e-6), 0.0, final=1.0)
+
+
+# loop gain and phase margin
+
+def two_port_case(frequency, resistance=500.0):
+    """Injection voltages of a known loop: driver A/(1+jf/fp) behind 1 kohm, gate of 1 pF."""
+    s = 2j * np.pi * frequency
+    gain = 300 / (1 + s / (2 * np.pi * 1e5))
+    z_out = 1e3
+    z_in = 1 / (s * 1e-12)
+    expected = gain * z_in / (z_in + z_out)
+    node_a, node_b = [[], []], [[], []]
+    for index in range(len(frequency)):
+        rest = np.array([[1 / z_out, gain[index] / z_out], [0, 1 / z_in[index]]])
+        link = np.array([[1, -1], [-1, 1]]) / resistance
+        impedance = np.linalg.inv(rest + link)
+        node_a[0].append(impedance[0, 0])
+        node_a[1].append(impedance[1, 0])
+        node_b[0].append(impedance[0, 1])
+        node_b[1].append(impedance[1, 1])
+    return expected, node_a, node_b
+
+
+def test_loop_gain_recovers_known_loop():
+    frequency = np.logspace(-2, 9, 111)
+    expected, node_a, node_b = two_port_case(frequency)
+    gains = measure.loop_gain(frequency, node_a, node_b)
+    assert np.allclose(gains, expected, rtol=1e-4)
+
+
+def test_loop_gain_without_resistor_fails():
+    frequency = np.logspace(0, 3, 4)
+    flat = [np.ones(4), np.ones(4)]
+    with pytest.raises(measure.MeasureError):
+        measure.loop_gain(frequency, flat, flat)
+
+
+def test_phase_margin_two_pole():
+    frequency = np.logspace(0, 10, 2001)
+    s = 2j * np.pi * frequency
+    gain = 1e3 / ((1 + s / (2 * np.pi * 1e4)) * (1 + s / (2 * np.pi * 1e7)))
+    margin, crossover = measure.phase_margin(frequency, gain)
+    # |T| = 1 where (1 + x / 1e8)(1 + x / 1e14) = 1e6, x = f^2
+    a, b, c = 1e-22, 1e-8 + 1e-14, 1 - 1e6
+    f_cross = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    phase = -math.degrees(math.atan(f_cross / 1e4) + math.atan(f_cross / 1e7))
+    assert crossover == pytest.approx(f_cross, rel=2e-3)
+    assert margin == pytest.approx(180 + phase, abs=0.2)
+    flipped, _ = measure.phase_margin(frequency, -gain)
+    assert abs(flipped - margin) > 90
+
+
+def test_phase_margin_takes_first_crossing():
+    frequency = np.logspace(0, 9, 901)
+    magnitude = np.where(frequency < 1e5, 10.0, np.where(frequency < 1e7, 0.5, 2.0))
+    gain = magnitude * np.exp(-1j * np.radians(np.where(frequency < 1e7, 120.0, 170.0)))
+    margin, crossover = measure.phase_margin(frequency, gain)
+    assert 9e4 < crossover < 1.1e5
+    assert margin == pytest.approx(60, abs=0.5)
+
+
+def test_phase_margin_needs_gain():
+    frequency = np.logspace(0, 3, 4)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequency, np.full(4, 0.5 + 0j))
+
+
+# command line
+
+def test_main_missing_files_fails(tmp_path, capsys):
+    assert measure.main(["noise_lf", "--dir", str(tmp_path)]) == 1
+
+
+def test_main_prints_figures(capsys):
+    assert measure.main(["noise_rf", "--dir", CASES]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert any(line.startswith("nf_added_db = ") for line in lines)
