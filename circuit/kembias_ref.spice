@@ -41,10 +41,10 @@ xb8 vp vn ns vss kembias_string
 xrref ns vss vss sky130_fd_pr__res_high_po w=2.85 l=93.5 mult=1 m=1
 
 * pmos mirror, 1:1, lvt for headroom at 1.62 v
-* unit is 8 um x 2 um at 3.6 ua; two units a branch give 32 um^2 a side
-xpa pa vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
+* unit is 16 um x 4 um at 3.2 ua; two units a branch give 128 um^2 a side
+xpa pa vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=2 m=2
 xca vn vpc pa vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
-xpb pb vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
+xpb pb vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=2 m=2
 xcb vp vpc pb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
 * wide-swing diode: vp is taken from the cascode drain
 
@@ -60,22 +60,29 @@ xsup vsu vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42
 xsdn vsu vn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 mult=1 m=1
 xsinj vp vsu vn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1
 
+* output cascode gate, filtered to vdd
+* vpc carries the reference's supply ripple, and the output mirrors sit near the edge of
+* saturation, so their cascodes take vpc through a 1 us low-pass referred to vdd
+xrpc vpc vpcf vss sky130_fd_pr__res_high_po w=0.35 l=540 mult=1 m=1
+xcpc vpcf vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1 m=1
+
 * output array from the filtered gate vpf, same unit as the mirror
 * the follower cascodes are a quarter of their units to keep the x nodes light
 * 36 units for the replica, 24 and 4 for the two followers (6:1), 2 for vcas
-xprep prep vpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=36 m=36
-xcrep ird vpc prep vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=36 m=36
-xpfb pfb vpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=24 m=24
-xcfb ifb vpc pfb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=6 m=6
-xpfr pfr vpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=4 m=4
-xcfr ifr vpc pfr vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1 m=1
-xpvc pvc vpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
-xcvc ivc vpc pvc vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
+xprep prep vpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=36 m=36
+xcrep ird vpcf prep vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=36 m=36
+xpfb pfb vpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=24 m=24
+xcfb ifb vpcf pfb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=6 m=6
+xpfr pfr vpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=4 m=4
+xcfr ifr vpcf pfr vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1 m=1
+xpvc pvc vpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=2 m=2
+xcvc ivc vpcf pvc vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
 
 * wire estimates
 cw_vp vp vss 20f
 cw_vn vn vss 20f
 cw_vpc vpc vss 10f
+cw_vpcf vpcf vss 10f
 cw_ns ns vss 10f
 cw_pa pa vss 5f
 cw_pb pb vss 5f

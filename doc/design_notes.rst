@@ -1,0 +1,51 @@
+Design notes
+============
+
+Failures met while the first cut was built, with their causes and fixes. Figures come from ``signoff sim`` runs of the named testbench on the schematic.
+
+Output follower had no loop gain
+--------------------------------
+
+The first output FVF took its shunt device's gate straight from the X node, so the shunt device (W 1 µm, L 2 µm) had to run at a VGS of about 1 V to give the native follower any drain voltage. Its gm was 0.26 mS, and the native follower's early voltage at 0.22 V of VDS is under 1 V. The follower's output impedance was 250 Ω at low frequency and the zback testbench read 253 Ω at tt. The shunt device is now a short device at moderate inversion behind a level shift (a resistor from X to its gate, bypassed by a MIM capacitor and pulled by a current sink from the vcas generator's diode). The replica follower carries the same level shift at one sixth of the current, so both followers keep equal drain voltages.
+
+Native follower's early voltage
+-------------------------------
+
+nfet_03v3_nvt at L = 0.9 µm, the longest length the kit models, has an output conductance of about 94 µS at 64 µA, so its intrinsic gain is near 14. Both followers are now composite devices of a wide top section over a narrow bottom section with a common gate, which cuts the output conductance to about 30 µS. A larger top-to-bottom ratio helps more but loads the X node, which sets the impedance at 10 MHz.
+
+Heavy X node
+------------
+
+With every output cascode at the unit size, the junctions of 24 cascodes and the follower's drains held the FVF's X node near 0.9 pF, and the output impedance rose above 1 MHz into a peak of 174 Ω near 25 MHz against Cdec. The follower cascodes are now a quarter of their unit count and the shunt device is at L = 0.15 µm. The 10 MHz impedance was still 109 Ω at the slow corner, so Riso went from 35 to 20 Ω and Cdec from 45 to 81 pF. The larger Cdec also raised the follower's phase margin from about 45 to 52°.
+
+Slow reference start-up
+-----------------------
+
+The start-up's sense device (W 2 µm, L 1 µm) overpowered the 0.3 µA pull-up once vn reached 0.58 V, about 0.2 V short of its running value, so the injector turned off early and the beta multiplier crawled up on its own. The start window closed before the replica loop had settled, vgf was left at 1.5 V, and the LNA current reached 7.8 mA before it decayed through Rg·Cg. The ramp testbench read 190 µs at tt. The sense device is now W 0.42 µm, L 4 µm, which only wins near the running vn, and the injector is W 4 µm, L 0.5 µm, enough to pull vp and the bypassed Cf down within a few µs.
+
+Supply ripple through the cascode gate
+--------------------------------------
+
+The ripple row read 0.0995 % at the slow corner. The reference's cascode bias vpc carries its supply ripple, and the output mirror devices run close to the edge of saturation, so vpc moved the follower bias current. The output cascodes now take vpc through a 500 kΩ and 1.8 pF low-pass returned to vdd, which brought the slow corner to 0.064 %, and the larger PMOS unit to 0.052 %.
+
+Transmission gates near 0.9 V
+-----------------------------
+
+pfet_01v8 has a threshold near 0.9 V, so a bypass transmission gate with its PMOS well on vdd has a dead band near 0.9 V at ss and 1.62 V, where it shows about 15 kΩ. The bypass PMOS wells are tied to their own signal node (vp and ird), which keeps them under 5 kΩ. The layout needs separate wells for them.
+
+Minimum-length clamps leak
+--------------------------
+
+Minimum-length clamps leak about 20 pA/µm (NMOS) and 7 nA/µm (PMOS) at ff and 85 C, which would load the filter nodes. The clamps are at L = 0.3 µm.
+
+Start window after a supply collapse
+------------------------------------
+
+After vdd collapses, the delay node keeps 0.3 to 0.6 V because nothing can pull it lower without a supply. On a 1 µs supply return the sense node followed vdd through gate capacitance, the hold signal never fired, and the Schmitt trigger powered up low with no window. A 0.2 pF capacitor on the sense node, a PMOS that lifts hold from the charge left on the delay node, and weak falling-side feedback in the Schmitt trigger fixed it.
+
+The window on a 1 ms supply ramp ends partway up the ramp, at about 1.29 V at tt and 0.96 V at ff and 85 C, because the supply detector trips there. The slowramp testbench still meets the startup row at every corner, so this is left as it is.
+
+Input match of the LNA fixture
+------------------------------
+
+The 40-finger M1 has only about 145 fF of gate capacitance, and the 22 nH choke resonates with it near 2.8 GHz. A match without added capacitance needs Ls near 0.3 nH and Lg of 25 to 37 nH, and the choke's loss then sits in a high-Q gate network. The fixture adds 0.6 pF from gate to source, which brings Ls to 1.1 nH and Lg to 5.2 nH and keeps the choke's share of the noise figure near 0.08 dB.
