@@ -1,8 +1,4 @@
-"""Figures of the kembias testbenches, computed from the raw files that the decks write.
-
-Run as ``python3 bench/measure.py BENCH`` after a deck: it reads the deck's raw files
-from $SIGNOFF_DIR (or the folder given with --dir) and prints ``name = value`` lines.
-"""
+"""Figures of the kembias testbenches, computed from the raw files that the decks write."""
 
 import argparse
 import math

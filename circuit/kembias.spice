@@ -1,5 +1,3 @@
-* kembias: lna bias generator
-
 .subckt kembias vdd vss pd vbias vcas
 xcore vdd vss vp vpc vn vsu vpf ird ifb ifr ivc vgf vbias vcas kembias_core
 xmirror vdd vss vp vpf kembias_mirror

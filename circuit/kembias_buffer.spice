@@ -1,8 +1,6 @@
-* kembias_buffer: replica loop, gate filter, output flipped-voltage follower and vcas
-
 .subckt kembias_buffer vdd vss ird ifb ifr ivc vgf vbias vcas
 
-* replica of the lna pair
+* replica of m1 under a copy of its cascode
 * three of m1's fingers at m1's density, so the replica shares m1's bin and vt
 xrc ird vcas nrd vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=3 m=3
 xrep nrd ng vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=3 m=3
@@ -16,7 +14,7 @@ xrgr ird fg vss sky130_fd_pr__res_high_po w=2.85 l=3 mult=1 m=1
 * the native's early voltage is under 1 v, so it is a composite: a wide top over a narrow bottom
 xfrt ifr fg nfr vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 ad=2.9 as=2.9 pd=21.8 ps=21.8 mult=4 m=4
 xfrb nfr fg ng vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 ad=2.9 as=2.9 pd=21.8 ps=21.8 mult=2 m=2
-* level shift puts x 0.45 v above the shunt gate, so the follower keeps 0.4 v of vds
+* level shift puts x 0.4 v above the shunt gate, so the follower keeps about 0.3 v across it
 xrlsr ifr slr vss sky130_fd_pr__res_high_po w=0.69 l=233 mult=1 m=1
 xclsr ifr slr sky130_fd_pr__cap_mim_m3_1 w=13 l=13 mult=1 m=1
 xnlsr slr nvd vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1
@@ -31,9 +29,11 @@ xcg vgf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=22 m=22
 * output follower, six times the replica follower at its density
 xft ifb vgf nf vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 ad=2.9 as=2.9 pd=21.8 ps=21.8 mult=24 m=24
 xfb nf vgf nout vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 ad=2.9 as=2.9 pd=21.8 ps=21.8 mult=12 m=12
+* level shift and sink at six times the replica's current
 xrls ifb sl vss sky130_fd_pr__res_high_po w=0.69 l=38 mult=1 m=1
 xcls ifb sl sky130_fd_pr__cap_mim_m3_1 w=32 l=32 mult=1 m=1
 xnls sl nvd vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=6 m=6
+* gate stopper
 xrgs sl sg vss sky130_fd_pr__res_high_po w=2.85 l=3 mult=1 m=1
 xs nout sg vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=6 m=6
 
@@ -43,6 +43,7 @@ xriso nout vbias sky130_fd_pr__res_generic_po w=4 l=1.7 mult=1 m=1
 xcdec vbias vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=45 m=45
 
 * vcas generator, whose diode also biases the level-shift sinks
+* 60 kohm over the diode puts m1's drain near 0.35 v
 xrvc ivc nvd vss sky130_fd_pr__res_high_po w=0.69 l=128 mult=1 m=1
 xdvc nvd nvd vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2
 xrvf ivc vcas vss sky130_fd_pr__res_high_po w=0.69 l=210 mult=1 m=1

@@ -1,5 +1,3 @@
-* kembias_ref: constant-gm reference, start-up and the cascoded pmos output array
-
 * one string of the reference pair: 14 fingers of the lna device in series
 .subckt kembias_string d g s b
 * each finger is m1's own 5 um x 0.15 um, so the string shares m1's model bin
@@ -22,7 +20,7 @@ xf14 n13 g s   b sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=
 .subckt kembias_ref vdd vss vp vpc vn vsu vpf ird ifb ifr ivc
 
 * pair, side a: two strings, diode connected
-* 14 fingers in series at 3.6 ua put a string at m1's inversion level (about 1.4 ua a square)
+* 14 fingers in series at 3.4 ua put a string at m1's inversion level (about 1.4 ua a square)
 xa1 vn vn vss vss kembias_string
 xa2 vn vn vss vss kembias_string
 
@@ -37,16 +35,16 @@ xb6 vp vn ns vss kembias_string
 xb7 vp vn ns vss kembias_string
 xb8 vp vn ns vss kembias_string
 
-* rref sets gm of m1 through gm = 1/r scaling
+* rref sets m1's gm, which scales as 1/r
 xrref ns vss vss sky130_fd_pr__res_high_po w=2.85 l=93.5 mult=1 m=1
 
 * pmos mirror, 1:1, lvt for headroom at 1.62 v
-* unit is 16 um x 4 um at 3.2 ua; two units a branch give 128 um^2 a side
+* unit is 16 um x 4 um at 3.4 ua, and two units a branch give 128 um^2 a side
 xpa pa vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=2 m=2
 xca vn vpc pa vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
 xpb pb vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=2 m=2
+* wide-swing diode, vp is taken from the cascode drain
 xcb vp vpc pb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
-* wide-swing diode: vp is taken from the cascode drain
 
 * cascode bias: quarter-width unit over one string of the pair
 xpc vpc vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1

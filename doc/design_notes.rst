@@ -1,10 +1,53 @@
 Design notes
 ============
 
-Failures met while the first cut was built, with their causes and fixes. Figures come from ``signoff sim`` runs of the named testbench on the schematic.
+The first cut follows the block structure of the kembias architecture. Its operating point differs from that document's table (section Operating point), and the failures met while it was built are listed after the table with their causes and fixes. Figures come from ``signoff sim`` runs of the named testbench on the schematic.
+
+Operating point against the architecture
+----------------------------------------
+
+The values below are from ``signoff sim signoff/kembias.toml op --corner tt`` on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Architecture
+     - First cut
+     - Reason
+   * - M1 gate voltage
+     - about 0.6 V
+     - 0.774 V
+     - 24.6 mS needs about 41 µA a finger (1.65 mA) at 0.35 V of drain voltage, which puts M1 near 0.77 V
+   * - ird
+     - about 0.95 V
+     - 0.956 V
+     - the composite native follower needs about 0.18 V of VGS
+   * - Reference branch, Iref·Rref
+     - 5 to 10 µA, about 63 mV
+     - 6.9 µA, 74 mV
+     - strings of 14 fingers at 3.4 µA sit at M1's inversion level, about 1.4 µA a square
+   * - Replica current
+     - about 160 µA
+     - 124 µA
+     - three fingers at M1's 41 µA a finger
+   * - Follower currents
+     - 10 and 60 µA
+     - 13 and 79 µA
+     - each includes its level-shift sink (3.4 and 21 µA)
+   * - Cdec, Riso
+     - 40 to 50 pF, about 35 Ω
+     - 81 pF, 20 Ω
+     - the 10 MHz impedance at the slow corner (see below)
+   * - Own current
+     - about 257 µA
+     - 241 µA
+     - reference 14, cascode bias 3.5, replica 124, followers 92, vcas 7, start-up and power-down 0.6
+
+Mismatch is not yet inside the architecture's 3σ budget (section Budgets). σ(gm) from the 30-sample runs is 3.9 % at tt against 3.0 %, and the gm_sigma row stands in signoff/pending.
 
 Output follower had no loop gain
---------------------------------
+----------------------------------------
 
 The first output FVF took its shunt device's gate straight from the X node, so the shunt device (W 1 µm, L 2 µm) had to run at a VGS of about 1 V to give the native follower any drain voltage. Its gm was 0.26 mS, and the native follower's early voltage at 0.22 V of VDS is under 1 V. The follower's output impedance was 250 Ω at low frequency and the zback testbench read 253 Ω at tt. The shunt device is now a short device at moderate inversion behind a level shift (a resistor from X to its gate, bypassed by a MIM capacitor and pulled by a current sink from the vcas generator's diode). The replica follower carries the same level shift at one sixth of the current, so both followers keep equal drain voltages.
 

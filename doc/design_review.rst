@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. They worked concrete cases by hand against the kit's model files and ran no simulation. A second reading of the plan added the last two rows. Each row below gives the failing case, its severity, the fix taken, and the run that covers it. All covering rows run in ``signoff run signoff/kembias.toml`` at tt, slow and fast on the schematic netlists.
+The kembias architecture was reviewed before design work by reviewers who had only the specification and that document. They worked concrete cases by hand against the kit's model files and ran no simulation. A second reading of the architecture added the last two rows. Each row below gives the failing case, its severity, the fix taken, and the run that covers it. All covering rows run in ``signoff run signoff/kembias.toml`` at tt, slow and fast on the schematic netlists.
 
 .. list-table::
    :header-rows: 1
@@ -29,7 +29,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - z_back row
    * - The gm mismatch budget counted only Mrep, at 2.1σ.
      - likely misses gm_mismatch at fast
-     - Every gate-setting device is budgeted at 3σ. The reference PMOS unit was raised to 16 µm by 4 µm. The measured σ(gm) is still above the 3 % budget, and the item is listed as gm_sigma_budget in signoff/pending.
+     - Every gate-setting device is budgeted at 3σ. The reference PMOS unit was raised to 16 µm by 4 µm. The measured σ(gm) is still above the 3 % budget, and the gm_sigma row of the project configuration stands in signoff/pending.
      - gm_mismatch row, 30 samples at each corner
    * - The constant-gm tracking to M1 was assumed, and the reference's operating point was inconsistent (5 µA through 20 kΩ puts the pair far from M1's inversion level).
      - risk to gm at slow and fast
@@ -38,7 +38,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - Reference-pair mismatch: strings of 7 fingers against 4 strings give about 2.3 mV of offset, 3.7 % of gm, which a 30-sample run can hide.
      - risk to gm_mismatch
      - The pair is 28 fingers against 112 (two and eight strings of 14), about 1.3 mV or 2 % of gm. The total σ(gm) is still above the budget and is listed.
-     - gm_mismatch row, and gm_sigma_budget in signoff/pending
+     - gm_mismatch row, and the gm_sigma row (σ over mean at most 0.03), which stands in signoff/pending
    * - The output current mirror was left out of the drawn core, so the 16:1 to 32:1 ratios could not be laid out in common centroid with the reference PMOS.
      - risk to gm after layout
      - The cascoded PMOS outputs are in kembias_ref, inside kembias_core, as one array with the reference PMOS. kembias_mirror keeps only Rf and Cf, and vpf is a port of the core.

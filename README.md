@@ -54,6 +54,7 @@ Every figure below comes from `signoff run signoff/kembias.toml` on the schemati
 | stability_fvf (deg) | at least 45 | 52.3 | 54.0 | 52.2 | met |
 | stability_replica (deg) | at least 45 | 90.0 | 90.0 | 90.7 | met |
 | model (%) | at most 10 | | | | not built |
+| gm_sigma, σ/mean over 30 samples (project row) | at most 0.03 | 0.040 | 0.048 | 0.026 | missed at tt and slow |
 
 The list of what is not met or not built yet is signoff/pending, which CI prints. Only a last line of SIGNOFF PASS from signoff means signed off, and this design is not signed off yet.
 
