@@ -251,15 +251,15 @@ def bench_noise_lf(folder):
     blocks = {"ref": "xdut.xcore.xref.", "buffer": "xdut.xcore.xbuf.",
               "mirror": "xdut.xmirror.", "pd": "xdut.xpd."}
     for block, match in blocks.items():
-        try:
-            power = integrate_band(frequency, noise_power(drain, match), 1e4, 1e6)
-        except MeasureError:
-            power = 0.0
+        power = integrate_band(frequency, noise_power(drain, match), 1e4, 1e6)
         figures[f"idnoise_{block}_pct"] = 100 * math.sqrt(power) / abs(current)
 
     gate = read_raw(os.path.join(folder, "noise_lf_gate.raw"))
+    gate_frequency = gate["frequency"]
+    if not gate_frequency[0] <= 1e5 <= gate_frequency[-1]:
+        raise MeasureError("the gate sweep does not reach 100 khz")
     density = np.sqrt(noise_power(gate, BIAS_CHAIN))
-    figures["vn100k_nv"] = float(np.interp(5.0, np.log10(gate["frequency"]), density)) * 1e9
+    figures["vn100k_nv"] = float(np.interp(5.0, np.log10(gate_frequency), density)) * 1e9
     return figures
 
 

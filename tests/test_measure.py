@@ -214,3 +214,118 @@ def test_main_prints_figures(capsys):
     assert measure.main(["noise_rf", "--dir", CASES]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert any(line.startswith("nf_added_db = ") for line in lines)
+
+
+# whole testbenches on written raw files
+
+def write_raw(path, columns, plot="Transient Analysis"):
+    names = list(columns)
+    points = len(columns[names[0]])
+    lines = [f"Title: {path.name}", f"Plotname: {plot}", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tx" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(points):
+        lines.append(f" {point}\t{columns[names[0]][point]:.15e}")
+        lines += [f"\t{columns[name][point]:.15e}" for name in names[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_pdrelease_settles_from_its_start(tmp_path):
+    time = np.linspace(0, 420e-6, 4201)
+    start = 20e-6
+    current = np.where(time < start, 0.0, 1.6e-3 * (1 - np.exp(-(time - start) / 8e-6)))
+    write_raw(tmp_path / "pdrelease.raw",
+              {"time": time, "lna_current": current, "start": np.full_like(time, start)})
+    figures = measure.bench_pdrelease(str(tmp_path))
+    assert figures["settle_us"] == pytest.approx(8 * math.log(100), rel=1e-2)
+    assert "ibias_ua" not in figures
+
+
+def test_ramp_gives_own_current(tmp_path):
+    time = np.linspace(0, 400e-6, 4001)
+    current = 1.6e-3 * (1 - np.exp(-time / 10e-6))
+    own = np.where(time < 380e-6, 300e-6, 240e-6)
+    write_raw(tmp_path / "ramp.raw", {"time": time, "lna_current": current,
+                                      "own_current": own, "start": 0 * time})
+    figures = measure.bench_ramp(str(tmp_path))
+    assert figures["settle_us"] == pytest.approx(10 * math.log(100), rel=1e-2)
+    assert figures["ibias_ua"] == pytest.approx(240, rel=1e-3)
+
+
+def test_transient_without_start_fails(tmp_path):
+    time = np.linspace(0, 1e-4, 101)
+    write_raw(tmp_path / "ramp.raw", {"time": time, "lna_current": 1 + 0 * time})
+    assert measure.main(["ramp", "--dir", str(tmp_path)]) == 1
+
+
+def test_transient_with_negative_current_fails(tmp_path):
+    time = np.linspace(0, 1e-4, 101)
+    write_raw(tmp_path / "ramp.raw",
+              {"time": time, "lna_current": -1 + 0 * time, "start": 0 * time})
+    with pytest.raises(measure.MeasureError):
+        measure.bench_ramp(str(tmp_path))
+
+
+def test_noise_lf_shares_and_gate_density(tmp_path):
+    frequency = np.logspace(3, 7, 81)
+    flicker = 1e-18 * 1e4 / frequency
+    white = np.full_like(frequency, 4e-22)
+    write_raw(tmp_path / "noise_lf_op.raw", {"lna_id": np.array([1.6e-3])}, "Operating Point")
+    write_raw(tmp_path / "noise_lf_drain.raw", {
+        "frequency": frequency,
+        "onoise.m.xdut.xcore.xbuf.xrep.msky130_fd_pr__nfet_01v8": np.sqrt(flicker),
+        "onoise_r.xdut.xcore.xref.xrref.rbody": np.sqrt(white),
+        "onoise_r.xdut.xmirror.xrf.rbody": np.sqrt(white),
+        "onoise_r.xdut.xpd.xdelayres.rbody": np.sqrt(white),
+        "onoise_r.xlna.rchoke": np.sqrt(white * 100),
+    }, "Noise Spectral Density Curves")
+    gate_frequency = np.logspace(4, 6, 41)
+    write_raw(tmp_path / "noise_lf_gate.raw", {
+        "frequency": gate_frequency,
+        "onoise_r.xdut.xcore.xbuf.xrg.rbody": 2e-8 * np.sqrt(1e5 / gate_frequency),
+        "onoise_r.xlna.rchoke": np.full_like(gate_frequency, 1e-6),
+    }, "Noise Spectral Density Curves")
+    figures = measure.bench_noise_lf(str(tmp_path))
+    buffer_power = 1e-18 * 1e4 * math.log(100)
+    other_power = 4e-22 * (1e6 - 1e4)
+    expected = 100 * math.sqrt(buffer_power + 3 * other_power) / 1.6e-3
+    # the sum of two power laws is only log-log linear between points to about 1e-5
+    assert figures["idnoise_pct"] == pytest.approx(expected, rel=1e-4)
+    assert figures["idnoise_buffer_pct"] == pytest.approx(
+        100 * math.sqrt(buffer_power) / 1.6e-3, rel=1e-6)
+    assert figures["idnoise_pd_pct"] == pytest.approx(
+        100 * math.sqrt(other_power) / 1.6e-3, rel=1e-6)
+    assert figures["vn100k_nv"] == pytest.approx(20, rel=1e-6)
+
+
+def test_noise_lf_missing_block_fails(tmp_path):
+    frequency = np.logspace(3, 7, 81)
+    write_raw(tmp_path / "noise_lf_op.raw", {"lna_id": np.array([1.6e-3])}, "Operating Point")
+    write_raw(tmp_path / "noise_lf_drain.raw", {
+        "frequency": frequency,
+        "onoise_r.xdut.xcore.xref.xrref.rbody": np.full_like(frequency, 1e-11),
+    }, "Noise Spectral Density Curves")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_noise_lf(str(tmp_path))
+
+
+def test_stability_from_written_injections(tmp_path):
+    frequency = np.logspace(-2, 9, 111)
+    expected, node_a, node_b = two_port_case(frequency)
+    for loop in ("fvf", "replica"):
+        for side, nodes in (("a", node_a), ("b", node_b)):
+            path = tmp_path / f"stability_{loop}_{side}.raw"
+            lines = ["Title: t", "Plotname: AC Analysis", "Flags: complex",
+                     "No. Variables: 3", f"No. Points: {len(frequency)}", "Variables:",
+                     "\t0\tfrequency\tfrequency", "\t1\tv(va)\tvoltage", "\t2\tv(vb)\tvoltage",
+                     "Values:"]
+            for index, value in enumerate(frequency):
+                lines.append(f" {index}\t{value:.15e},0.0")
+                for voltage in (nodes[0][index], nodes[1][index]):
+                    lines.append(f"\t{voltage.real:.15e},{voltage.imag:.15e}")
+            path.write_text("\n".join(lines) + "\n")
+    figures = measure.bench_stability(str(tmp_path))
+    margin, crossover = measure.phase_margin(frequency, expected)
+    assert figures["pm_fvf_deg"] == pytest.approx(margin, abs=0.01)
+    assert figures["crossover_replica_mhz"] == pytest.approx(crossover / 1e6, rel=1e-4)
