@@ -22,7 +22,7 @@ The kembias architecture was reviewed before design work by reviewers who had on
    * - Riso of 30 Ω cannot damp the output FVF against 10 pF of Cdec.
      - likely misses stability_fvf
      - Cdec is 81 pF and Riso 20 Ω. The larger Cdec moves the follower's output pole down and gives 52 to 54° of margin.
-     - stability_fvf row (loop broken at the shunt device's gate stopper by double current injection)
+     - stability_fvf row (loop broken at the shunt device's gate stopper by double current injection). The run at a quarter of the follower current is not yet a testbench and stands in signoff/pending as fvf_release_stability.
    * - The 10 MHz impedance budget left out the choke's 22 Ω series resistance.
      - likely misses z_back
      - The budget carries the choke. The output FVF has a level shift so that its shunt device runs at moderate inversion, and a composite native follower, which raise its loop gain.
