@@ -221,13 +221,22 @@ def test_main_prints_figures(capsys):
 def write_raw(path, columns, plot="Transient Analysis"):
     names = list(columns)
     points = len(columns[names[0]])
-    lines = [f"Title: {path.name}", f"Plotname: {plot}", "Flags: real",
+    complex_data = any(np.iscomplexobj(columns[name]) for name in names)
+
+    def text(value):
+        if complex_data:
+            value = complex(value)
+            return f"{value.real:.15e},{value.imag:.15e}"
+        return f"{value:.15e}"
+
+    lines = [f"Title: {path.name}", f"Plotname: {plot}",
+             "Flags: complex" if complex_data else "Flags: real",
              f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
     lines += [f"\t{index}\t{name}\tx" for index, name in enumerate(names)]
     lines.append("Values:")
     for point in range(points):
-        lines.append(f" {point}\t{columns[names[0]][point]:.15e}")
-        lines += [f"\t{columns[name][point]:.15e}" for name in names[1:]]
+        lines.append(f" {point}\t{text(columns[names[0]][point])}")
+        lines += [f"\t{text(columns[name][point])}" for name in names[1:]]
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -315,16 +324,9 @@ def test_stability_from_written_injections(tmp_path):
     expected, node_a, node_b = two_port_case(frequency)
     for loop in ("fvf", "replica"):
         for side, nodes in (("a", node_a), ("b", node_b)):
-            path = tmp_path / f"stability_{loop}_{side}.raw"
-            lines = ["Title: t", "Plotname: AC Analysis", "Flags: complex",
-                     "No. Variables: 3", f"No. Points: {len(frequency)}", "Variables:",
-                     "\t0\tfrequency\tfrequency", "\t1\tv(va)\tvoltage", "\t2\tv(vb)\tvoltage",
-                     "Values:"]
-            for index, value in enumerate(frequency):
-                lines.append(f" {index}\t{value:.15e},0.0")
-                for voltage in (nodes[0][index], nodes[1][index]):
-                    lines.append(f"\t{voltage.real:.15e},{voltage.imag:.15e}")
-            path.write_text("\n".join(lines) + "\n")
+            write_raw(tmp_path / f"stability_{loop}_{side}.raw",
+                      {"frequency": frequency.astype(complex), "v(va)": np.array(nodes[0]),
+                       "v(vb)": np.array(nodes[1])}, "AC Analysis")
     figures = measure.bench_stability(str(tmp_path))
     margin, crossover = measure.phase_margin(frequency, expected)
     assert figures["pm_fvf_deg"] == pytest.approx(margin, abs=0.01)
