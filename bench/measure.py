@@ -248,8 +248,8 @@ def bench_noise_lf(folder):
     figures = {}
     chain = integrate_band(frequency, noise_power(drain, BIAS_CHAIN), 1e4, 1e6)
     figures["idnoise_pct"] = 100 * math.sqrt(chain) / abs(current)
-    blocks = {"ref": "xdut.xcore.xref.", "buffer": "xdut.xcore.xbuf.",
-              "mirror": "xdut.xmirror.", "pd": "xdut.xpd."}
+    # the drawn core is extracted flat, so its share is taken as one
+    blocks = {"core": "xdut.xcore.", "mirror": "xdut.xmirror.", "pd": "xdut.xpd."}
     for block, match in blocks.items():
         power = integrate_band(frequency, noise_power(drain, match), 1e4, 1e6)
         figures[f"idnoise_{block}_pct"] = 100 * math.sqrt(power) / abs(current)

@@ -1,7 +1,5 @@
 kembias noise_lf: lna drain-current noise from the bias chain, 10 khz to 1 mhz
 
-.include ../circuit/kembias.spice
-.include lna.spice
 .include chain.spice
 
 vsupply supply 0 {vdd}

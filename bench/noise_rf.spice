@@ -1,7 +1,5 @@
 kembias noise_rf: noise figure that the bias chain adds at 2.4 ghz
 
-.include ../circuit/kembias.spice
-.include lna.spice
 .include chain.spice
 
 vsupply supply 0 {vdd}

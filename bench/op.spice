@@ -1,7 +1,5 @@
 kembias op: lna device gm at the operating point
 
-.include ../circuit/kembias.spice
-.include lna.spice
 .include chain.spice
 
 vsupply supply 0 {vdd}

@@ -1,7 +1,5 @@
 kembias pdrelease: settling after power-down is released
 
-.include ../circuit/kembias.spice
-.include lna.spice
 .include chain.spice
 
 vsupply supply 0 {vdd}

@@ -1,7 +1,5 @@
 kembias ramp: settling and own current after a 10 us supply ramp
 
-.include ../circuit/kembias.spice
-.include lna.spice
 .include chain.spice
 
 vsupply supply 0 pwl(0 0 10u {vdd})

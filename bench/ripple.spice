@@ -1,7 +1,5 @@
 kembias ripple: lna current moved by 10 mv of supply ripple at 1 mhz
 
-.include ../circuit/kembias.spice
-.include lna.spice
 .include chain.spice
 
 vsupply supply 0 dc {vdd} ac 0.01

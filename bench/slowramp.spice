@@ -1,7 +1,5 @@
 kembias slowramp: lna device gm after a 1 ms supply ramp
 
-.include ../circuit/kembias.spice
-.include lna.spice
 .include chain.spice
 
 vsupply supply 0 pwl(0 0 1m {vdd})

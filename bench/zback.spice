@@ -1,7 +1,5 @@
 kembias zback: impedance seen back from the lna gate at 10 mhz
 
-.include ../circuit/kembias.spice
-.include lna.spice
 .include chain.spice
 
 vsupply supply 0 {vdd}

@@ -1,4 +1,4 @@
-.subckt kembias_buffer vdd vss ird ifb ifr ivc vgf vbias vcas
+.subckt kembias_buffer vdd vss ird ifb ifr ivc vgf vbias vcas fg sg
 
 * replica of m1 under a copy of its cascode
 * three of m1's fingers at m1's density, so the replica shares m1's bin and vt

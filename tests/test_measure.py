@@ -301,8 +301,8 @@ def test_noise_lf_shares_and_gate_density(tmp_path):
     expected = 100 * math.sqrt(buffer_power + 3 * other_power) / 1.6e-3
     # the sum of two power laws is only log-log linear between points to about 1e-5
     assert figures["idnoise_pct"] == pytest.approx(expected, rel=1e-4)
-    assert figures["idnoise_buffer_pct"] == pytest.approx(
-        100 * math.sqrt(buffer_power) / 1.6e-3, rel=1e-6)
+    assert figures["idnoise_core_pct"] == pytest.approx(
+        100 * math.sqrt(buffer_power + other_power) / 1.6e-3, rel=1e-4)
     assert figures["idnoise_pd_pct"] == pytest.approx(
         100 * math.sqrt(other_power) / 1.6e-3, rel=1e-6)
     assert figures["vn100k_nv"] == pytest.approx(20, rel=1e-6)
