@@ -36,7 +36,7 @@ xb7 vp vn ns vss kembias_string
 xb8 vp vn ns vss kembias_string
 
 * rref sets m1's gm, which scales as 1/r
-xrref ns vss vss sky130_fd_pr__res_high_po w=2.85 l=93.5 mult=1 m=1
+xrref ns vss vss sky130_fd_pr__res_high_po w=2.85 l=94 mult=1 m=1
 
 * pmos mirror, 1:1, lvt for headroom at 1.62 v
 * unit is 16 um x 4 um at 3.4 ua, and two units a branch give 128 um^2 a side
@@ -46,16 +46,18 @@ xpb pb vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 
 * wide-swing diode, vp is taken from the cascode drain
 xcb vp vpc pb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
 
-* cascode bias: quarter-width unit over one string of the pair
-xpc vpc vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+* cascode bias over one string of the pair
+* 2.5 um sets vpc so that the mirrors and their cascodes all keep 50 mv of margin
+xpc vpc vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58 mult=1 m=1
 xnc vpc vn vss vss kembias_string
 
 * start-up, with no zero-current solution
-* the injector must pull vp and the bypassed cf down within a few us
 * long pull-up keeps the idle current near 0.3 ua
 xsup vsu vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 mult=1 m=1
-* weak sense device only beats the pull-up once vn is near its running value
-xsdn vsu vn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 mult=1 m=1
+* a string like the pair's own carries half of side a's current when running,
+* many times the pull-up's, at every corner
+xsense vsu vn vss vss kembias_string
+* the injector pulls vp and the bypassed cf down to vn within a few us
 xsinj vp vsu vn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1
 
 * output cascode gate, filtered to vdd
@@ -65,16 +67,18 @@ xrpc vpc vpcf vss sky130_fd_pr__res_high_po w=0.35 l=540 mult=1 m=1
 xcpc vpcf vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1 m=1
 
 * output array from the filtered gate vpf, same unit as the mirror
-* the follower cascodes are a quarter of their units to keep the x nodes light
-* 36 units for the replica, 24 and 4 for the two followers (6:1), 2 for vcas
-xprep prep vpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=36 m=36
-xcrep ird vpcf prep vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=36 m=36
+* 48 units for the replica, 24 and 4 for the two followers (6:1), 2 for vcas
+* the follower cascodes are full width. at a quarter of it their own vsg left the
+* follower mirrors 12 to 40 mv of saturation margin
+xprep prep vpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=48 m=48
+xcrep ird vpcf prep vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=48 m=48
 xpfb pfb vpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=24 m=24
-xcfb ifb vpcf pfb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=6 m=6
+xcfb ifb vpcf pfb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=24 m=24
 xpfr pfr vpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=4 m=4
-xcfr ifr vpcf pfr vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1 m=1
-xpvc pvc vpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=2 m=2
-xcvc ivc vpcf pvc vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
+xcfr ifr vpcf pfr vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=4 m=4
+* the vcas branch has no cascode. vcas rises with the pair's overdrive and left none
+* at ff, 85 c and 1.62 v, and vcas is dc only
+xpvc ivc vpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=2 m=2
 
 * wire estimates
 cw_vp vp vss 20f
@@ -88,5 +92,4 @@ cw_vsu vsu vss 3f
 cw_prep prep vss 10f
 cw_pfb pfb vss 5f
 cw_pfr pfr vss 3f
-cw_pvc pvc vss 3f
 .ends kembias_ref
