@@ -4,7 +4,7 @@ BENCHES := op noise_rf noise_lf zback ripple ramp pdrelease slowramp stability
 BENCH ?= op
 CORNER ?= tt
 
-.PHONY: setup typical sim tests signoff test lock
+.PHONY: setup typical sim tests signoff test lock crossings
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -26,3 +26,6 @@ test: tests signoff
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
+
+crossings:
+	$(PYTHON) bench/crossings.py -j 2
