@@ -15,6 +15,7 @@ from dataclasses import dataclass
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 LIMITS = "signoff/kembias.limits.toml"
 CONFIG = "signoff/kembias.toml"
+HEADROOM = "signoff/kembias_headroom.toml"
 REFERENCE = "circuit/kembias_ref.spice"
 WORK = "build/crossings"
 DOC = "doc/crossings.rst"
@@ -22,6 +23,7 @@ DOC = "doc/crossings.rst"
 BENCHES = ["op", "zback", "ripple", "ramp", "pdrelease", "stability"]
 ROWS = ["gm", "z_back", "ripple", "settle_ramp", "settle_pd",
         "stability_fvf", "stability_replica", "current"]
+HEADROOM_ROWS = ["sat_margin"]
 
 # loop crossovers, printed beside the margins
 EXTRAS = [
@@ -244,7 +246,11 @@ def write_scratch(work, model, parameters):
     config = os.path.join(work, "crossings.toml")
     with open(config, "w") as handle:
         handle.write("\n".join(parts))
-    return config
+
+    headroom = os.path.join(work, "headroom.toml")
+    with open(headroom, "w") as handle:
+        handle.write("\n".join([f'include = "{HEADROOM}"\n'] + [corner_toml(corner) for corner in CROSSINGS]))
+    return config, headroom
 
 
 def simulate(config, benches, corners, out, jobs):
@@ -379,7 +385,7 @@ def write_doc(path, limits, crossing_values, tracking_values, failures, resistor
         "that the locked corners leave out: slow transistors in the cold with low passives at "
         "both ends of the supply, fast transistors hot at low supply, fast transistors hot with "
         "high passives at high supply, and the skewed process corners sf and fs. The op, zback, "
-        "ripple, ramp, pdrelease and stability testbenches run once at each crossing, without "
+        "ripple, ramp, pdrelease, stability and headroom testbenches run once at each crossing, without "
         "mismatch and outside CI. A miss here is recorded, and the locked rows are not changed "
         "by it.",
         "",
@@ -395,7 +401,8 @@ def write_doc(path, limits, crossing_values, tracking_values, failures, resistor
         "Figures",
         "-------",
         "",
-        "Each limit is the specification's, read from the locked limits. A figure outside its "
+        "Each limit is the specification's, read from the locked limits, except the saturation "
+        "margin, which is the project's own and comes from the headroom configuration. A figure outside its "
         "limit is marked missed, and a testbench that did not run at a crossing is marked "
         "failed. The worst column names the crossing with the least margin to the limit. The "
         "specification holds the own current at typical only. Its row is judged here against "
@@ -452,15 +459,20 @@ def main(argv=None):
     os.chdir(ROOT)
     start = time.monotonic()
     try:
-        limits = load_limits(LIMITS, ROWS)
+        limits = load_limits(LIMITS, ROWS) + load_limits(HEADROOM, HEADROOM_ROWS)
         resistor = reference_resistor(REFERENCE)
-        config = write_scratch(WORK, *resistor)
-        check = subprocess.run(["signoff", "validate", config], capture_output=True, text=True)
-        if check.returncode != 0:
-            raise CrossingError(f"signoff validate {config}: {check.stdout}{check.stderr}")
+        config, headroom = write_scratch(WORK, *resistor)
+        for scratch in (config, headroom):
+            check = subprocess.run(["signoff", "validate", scratch], capture_output=True, text=True)
+            if check.returncode != 0:
+                raise CrossingError(f"signoff validate {scratch}: {check.stdout}{check.stderr}")
 
         crossing_values, failures = simulate(config, BENCHES, CROSSINGS,
                                              os.path.join(WORK, "corners"), arguments.jobs)
+        headroom_values, headroom_failures = simulate(headroom, ["headroom"], CROSSINGS,
+                                                      os.path.join(WORK, "headroom"), arguments.jobs)
+        crossing_values.update(headroom_values)
+        failures.update(headroom_failures)
         tracking_values, tracking_failures = simulate(config, ["op", "rref"], TRACKING,
                                                       os.path.join(WORK, "tracking"), arguments.jobs)
         failures.update(tracking_failures)
