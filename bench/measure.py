@@ -180,6 +180,22 @@ def settle_time(time, value, start, tolerance=0.01, final=None):
     return crossing - start
 
 
+def overshoot(time, value, start, final=None):
+    """Highest value from start on, above the final value, as a share of the final value."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if len(time) != len(value) or len(time) == 0:
+        raise MeasureError("time and value differ in length or are empty")
+    if final is None:
+        final = value[-1]
+    if not final > 0:
+        raise MeasureError("final value is not positive")
+    after = time >= start
+    if not np.any(after):
+        raise MeasureError("record ends before the start")
+    return float(np.max(value[after])) / final - 1
+
+
 def loop_gain(frequency, node_a, node_b):
     """Loop gain at a gate resistor from two current injections.
 
@@ -270,7 +286,9 @@ def transient_figures(folder, name):
     current = data["lna_current"]
     if not current[-1] > 0:
         raise MeasureError("lna current is not positive at the end of the record")
-    figures = {"settle_us": settle_time(time, current, data["start"][0]) * 1e6}
+    start = data["start"][0]
+    figures = {"settle_us": settle_time(time, current, start) * 1e6,
+               "overshoot_pct": overshoot(time, current, start) * 100}
     if "own_current" in data:
         tail = time >= time[-1] - 20e-6
         figures["ibias_ua"] = float(np.mean(data["own_current"][tail])) * 1e6

@@ -8,7 +8,8 @@ vpower pdrive 0 0
 .control
 set filetype=ascii
 save v.xlna.vsense#branch vown#branch
-tran 0.1u 400u 0 0.5u uic
+* 50 ns steps resolve the lna current's turn-on, which lasts under a microsecond
+tran 0.1u 400u 0 50n uic
 let lna_current = i(v.xlna.vsense)
 let own_current = i(vown)
 let start = 0 * time

@@ -139,6 +139,50 @@ def test_settle_unsettled_fails():
         measure.settle_time(time, 1 - np.exp(-time / 50e-6), 0.0, final=1.0)
 
 
+# overshoot
+
+def spike(time, at, height, width=0.3e-6):
+    return height * np.exp(-((time - at) / width) ** 2)
+
+
+def test_overshoot_known_answer():
+    time = np.linspace(0, 100e-6, 100001)
+    final = 1.6e-3
+    current = final * (1 - np.exp(-time / 5e-6)) + spike(time, 60e-6, 0.8e-3)
+    assert measure.overshoot(time, current, 0.0) == pytest.approx(0.5, rel=1e-4)
+
+
+def test_overshoot_of_undershoot_is_zero():
+    time = np.linspace(0, 100e-6, 10001)
+    current = 1.6e-3 * (1 - 0.4 * np.exp(-time / 5e-6))
+    assert measure.overshoot(time, current, 0.0) == pytest.approx(0, abs=1e-12)
+
+
+def test_overshoot_takes_highest_spike_in_both_orders():
+    time = np.linspace(0, 100e-6, 100001)
+    final = np.full_like(time, 1.6e-3)
+    first = final + spike(time, 20e-6, 0.4e-3) + spike(time, 40e-6, 0.8e-3)
+    second = final + spike(time, 20e-6, 0.8e-3) + spike(time, 40e-6, 0.4e-3)
+    assert measure.overshoot(time, first, 0.0) == pytest.approx(0.5, rel=1e-6)
+    assert measure.overshoot(time, second, 0.0) == pytest.approx(0.5, rel=1e-6)
+
+
+def test_overshoot_ignores_spike_before_start():
+    time = np.linspace(0, 100e-6, 100001)
+    current = 1.6e-3 + spike(time, 10e-6, 3.2e-3) + spike(time, 30e-6, 0.4e-3)
+    assert measure.overshoot(time, current, 20e-6) == pytest.approx(0.25, rel=1e-6)
+
+
+def test_overshoot_bad_input_fails():
+    time = np.linspace(0, 100e-6, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.overshoot(time, np.ones(101), 200e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.overshoot(time, -np.ones(101), 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.overshoot(time, np.ones(100), 0.0)
+
+
 # loop gain and phase margin
 
 def two_port_case(frequency, resistance=500.0):
@@ -260,6 +304,17 @@ def test_ramp_gives_own_current(tmp_path):
     figures = measure.bench_ramp(str(tmp_path))
     assert figures["settle_us"] == pytest.approx(10 * math.log(100), rel=1e-2)
     assert figures["ibias_ua"] == pytest.approx(240, rel=1e-3)
+
+
+def test_transient_gives_overshoot(tmp_path):
+    time = np.linspace(0, 420e-6, 42001)
+    start = 20e-6
+    current = np.where(time < start, 0.0, 1.6e-3 * (1 - np.exp(-(time - start) / 8e-6)))
+    current += spike(time, 100e-6, 0.8e-3)
+    write_raw(tmp_path / "pdrelease.raw",
+              {"time": time, "lna_current": current, "start": np.full_like(time, start)})
+    figures = measure.bench_pdrelease(str(tmp_path))
+    assert figures["overshoot_pct"] == pytest.approx(50, abs=1)
 
 
 def test_transient_without_start_fails(tmp_path):
