@@ -196,6 +196,34 @@ def overshoot(time, value, start, final=None):
     return float(np.max(value[after])) / final - 1
 
 
+def impedance_peak(frequency, impedance, low, high):
+    """Largest |impedance| over [low, high] and its frequency.
+
+    An inner maximum is refined by a parabola through it and its neighbours on a log
+    frequency axis; a maximum at an end of the band is returned as it is.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.abs(np.asarray(impedance))
+    if len(frequency) != len(magnitude):
+        raise MeasureError("frequency and impedance differ in length")
+    if len(frequency) == 0 or frequency[0] > low * (1 + 1e-9) \
+            or frequency[-1] < high * (1 - 1e-9):
+        raise MeasureError("the sweep does not cover the band")
+    inside = np.nonzero((frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9)))[0]
+    if len(inside) < 3:
+        raise MeasureError("fewer than three points in the band")
+    index = inside[np.argmax(magnitude[inside])]
+    if index in (inside[0], inside[-1]):
+        return float(magnitude[index]), float(frequency[index])
+    x = np.log(frequency[index - 1:index + 2])
+    y = magnitude[index - 1:index + 2]
+    curve = np.polyfit(x - x[1], y, 2)
+    if not curve[0] < 0:
+        return float(magnitude[index]), float(frequency[index])
+    offset = -curve[1] / (2 * curve[0])
+    return float(np.polyval(curve, offset)), float(math.exp(x[1] + offset))
+
+
 def loop_gain(frequency, node_a, node_b):
     """Loop gain at a gate resistor from two current injections.
 
@@ -303,6 +331,12 @@ def bench_pdrelease(folder):
     return transient_figures(folder, "pdrelease.raw")
 
 
+def bench_zback(folder):
+    data = read_raw(os.path.join(folder, "zback.raw"))
+    peak, frequency = impedance_peak(data["frequency"].real, data["z"], 1e6, 100e6)
+    return {"zpeak_ohm": peak, "zpeak_mhz": frequency / 1e6}
+
+
 def bench_stability(folder):
     figures = {}
     for loop in ("fvf", "replica"):
@@ -319,6 +353,7 @@ def bench_stability(folder):
 BENCHES = {
     "noise_rf": bench_noise_rf,
     "noise_lf": bench_noise_lf,
+    "zback": bench_zback,
     "ramp": bench_ramp,
     "pdrelease": bench_pdrelease,
     "stability": bench_stability,

@@ -183,6 +183,56 @@ def test_overshoot_bad_input_fails():
         measure.overshoot(time, np.ones(100), 0.0)
 
 
+# impedance peak
+
+def tank(frequency, resistance, centre, quality):
+    """Parallel RLC, whose |Z| peaks at exactly resistance at centre."""
+    ratio = frequency / centre
+    return resistance / (1 + 1j * quality * (ratio - 1 / ratio))
+
+
+def test_impedance_peak_of_tank():
+    frequency = np.logspace(6, 8, 201)
+    peak, at = measure.impedance_peak(frequency, tank(frequency, 114.0, 22.3e6, 1.5), 1e6, 100e6)
+    assert peak == pytest.approx(114.0, rel=1e-3)
+    assert at == pytest.approx(22.3e6, rel=2e-3)
+
+
+def test_impedance_peak_takes_higher_in_both_orders():
+    frequency = np.logspace(6, 8, 201)
+    for centres in ((3e6, 29e6), (29e6, 3e6)):
+        impedance = np.abs(tank(frequency, 60.0, centres[0], 5)) \
+            + np.abs(tank(frequency, 103.0, centres[1], 5))
+        peak, at = measure.impedance_peak(frequency, impedance, 1e6, 100e6)
+        dense = np.logspace(6, 8, 200001)
+        exact = np.abs(tank(dense, 60.0, centres[0], 5)) + np.abs(tank(dense, 103.0, centres[1], 5))
+        assert at == pytest.approx(dense[np.argmax(exact)], rel=2e-3)
+        assert peak == pytest.approx(exact.max(), rel=1e-3)
+
+
+def test_impedance_peak_stays_in_band():
+    frequency = np.logspace(5, 9, 401)
+    impedance = tank(frequency, 80.0, 20e6, 2) + tank(frequency, 500.0, 400e6, 5)
+    peak, at = measure.impedance_peak(frequency, impedance, 1e6, 100e6)
+    assert at < 100e6
+    assert peak < 200
+
+
+def test_impedance_peak_at_band_end():
+    frequency = np.logspace(6, 8, 21)
+    peak, at = measure.impedance_peak(frequency, 10 + frequency / 1e6, 1e6, 100e6)
+    assert at == pytest.approx(100e6)
+    assert peak == pytest.approx(110)
+
+
+def test_impedance_peak_short_sweep_fails():
+    frequency = np.logspace(6, 7.5, 20)
+    with pytest.raises(measure.MeasureError):
+        measure.impedance_peak(frequency, np.ones(20), 1e6, 100e6)
+    with pytest.raises(measure.MeasureError):
+        measure.impedance_peak(frequency, np.ones(19), 1e6, 10e6)
+
+
 # loop gain and phase margin
 
 def two_port_case(frequency, resistance=500.0):
@@ -386,3 +436,17 @@ def test_stability_from_written_injections(tmp_path):
     margin, crossover = measure.phase_margin(frequency, expected)
     assert figures["pm_fvf_deg"] == pytest.approx(margin, abs=0.01)
     assert figures["crossover_replica_mhz"] == pytest.approx(crossover / 1e6, rel=1e-4)
+
+
+def test_zback_peak_from_written_sweep(tmp_path):
+    frequency = np.logspace(6, 8, 201)
+    write_raw(tmp_path / "zback.raw",
+              {"frequency": frequency.astype(complex), "z": tank(frequency, 103.0, 29e6, 1.5)},
+              "AC Analysis")
+    figures = measure.bench_zback(str(tmp_path))
+    assert figures["zpeak_ohm"] == pytest.approx(103, rel=1e-3)
+    assert figures["zpeak_mhz"] == pytest.approx(29, rel=2e-3)
+
+
+def test_zback_missing_file_fails(tmp_path):
+    assert measure.main(["zback", "--dir", str(tmp_path)]) == 1
