@@ -337,17 +337,27 @@ def bench_zback(folder):
     return {"zpeak_ohm": peak, "zpeak_mhz": frequency / 1e6}
 
 
+def margin_at_stopper(folder, stem):
+    """Phase margin and crossover of the loop injected as STEM_a.raw and STEM_b.raw."""
+    at_a = read_raw(os.path.join(folder, f"{stem}_a.raw"))
+    at_b = read_raw(os.path.join(folder, f"{stem}_b.raw"))
+    frequency = at_a["frequency"].real
+    gain = loop_gain(frequency, (at_a["va"], at_a["vb"]), (at_b["va"], at_b["vb"]))
+    return phase_margin(frequency, gain)
+
+
 def bench_stability(folder):
     figures = {}
     for loop in ("fvf", "replica"):
-        at_a = read_raw(os.path.join(folder, f"stability_{loop}_a.raw"))
-        at_b = read_raw(os.path.join(folder, f"stability_{loop}_b.raw"))
-        gain = loop_gain(at_a["frequency"].real,
-                         (at_a["va"], at_a["vb"]), (at_b["va"], at_b["vb"]))
-        margin, crossover = phase_margin(at_a["frequency"].real, gain)
+        margin, crossover = margin_at_stopper(folder, f"stability_{loop}")
         figures[f"pm_{loop}_deg"] = margin
         figures[f"crossover_{loop}_mhz"] = crossover / 1e6
     return figures
+
+
+def bench_stability_release(folder):
+    margin, crossover = margin_at_stopper(folder, "stability_release")
+    return {"pm_release_deg": margin, "crossover_release_mhz": crossover / 1e6}
 
 
 BENCHES = {
@@ -357,6 +367,7 @@ BENCHES = {
     "ramp": bench_ramp,
     "pdrelease": bench_pdrelease,
     "stability": bench_stability,
+    "stability_release": bench_stability_release,
 }
 
 

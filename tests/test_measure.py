@@ -450,3 +450,25 @@ def test_zback_peak_from_written_sweep(tmp_path):
 
 def test_zback_missing_file_fails(tmp_path):
     assert measure.main(["zback", "--dir", str(tmp_path)]) == 1
+
+
+def test_stability_release_from_written_injections(tmp_path):
+    frequency = np.logspace(-2, 9, 111)
+    expected, node_a, node_b = two_port_case(frequency)
+    for side, nodes in (("a", node_a), ("b", node_b)):
+        write_raw(tmp_path / f"stability_release_{side}.raw",
+                  {"frequency": frequency.astype(complex), "v(va)": np.array(nodes[0]),
+                   "v(vb)": np.array(nodes[1])}, "AC Analysis")
+    figures = measure.bench_stability_release(str(tmp_path))
+    margin, crossover = measure.phase_margin(frequency, expected)
+    assert figures["pm_release_deg"] == pytest.approx(margin, abs=0.01)
+    assert figures["crossover_release_mhz"] == pytest.approx(crossover / 1e6, rel=1e-4)
+
+
+def test_stability_release_missing_side_fails(tmp_path):
+    frequency = np.logspace(-2, 9, 111)
+    _, node_a, _ = two_port_case(frequency)
+    write_raw(tmp_path / "stability_release_a.raw",
+              {"frequency": frequency.astype(complex), "v(va)": np.array(node_a[0]),
+               "v(vb)": np.array(node_a[1])}, "AC Analysis")
+    assert measure.main(["stability_release", "--dir", str(tmp_path)]) == 1
