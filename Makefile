@@ -1,6 +1,6 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := op noise_rf noise_lf zback ripple ramp pdrelease slowramp stability
+BENCHES := op noise_rf noise_lf zback ripple ramp pdrelease slowramp stability stability_release
 BENCH ?= op
 CORNER ?= tt
 

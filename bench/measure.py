@@ -180,6 +180,50 @@ def settle_time(time, value, start, tolerance=0.01, final=None):
     return crossing - start
 
 
+def overshoot(time, value, start, final=None):
+    """Highest value from start on, above the final value, as a share of the final value."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if len(time) != len(value) or len(time) == 0:
+        raise MeasureError("time and value differ in length or are empty")
+    if final is None:
+        final = value[-1]
+    if not final > 0:
+        raise MeasureError("final value is not positive")
+    after = time >= start
+    if not np.any(after):
+        raise MeasureError("record ends before the start")
+    return float(np.max(value[after])) / final - 1
+
+
+def impedance_peak(frequency, impedance, low, high):
+    """Largest |impedance| over [low, high] and its frequency.
+
+    An inner maximum is refined by a parabola through it and its neighbours on a log
+    frequency axis; a maximum at an end of the band is returned as it is.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.abs(np.asarray(impedance))
+    if len(frequency) != len(magnitude):
+        raise MeasureError("frequency and impedance differ in length")
+    if len(frequency) == 0 or frequency[0] > low * (1 + 1e-9) \
+            or frequency[-1] < high * (1 - 1e-9):
+        raise MeasureError("the sweep does not cover the band")
+    inside = np.nonzero((frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9)))[0]
+    if len(inside) < 3:
+        raise MeasureError("fewer than three points in the band")
+    index = inside[np.argmax(magnitude[inside])]
+    if index in (inside[0], inside[-1]):
+        return float(magnitude[index]), float(frequency[index])
+    x = np.log(frequency[index - 1:index + 2])
+    y = magnitude[index - 1:index + 2]
+    curve = np.polyfit(x - x[1], y, 2)
+    if not curve[0] < 0:
+        return float(magnitude[index]), float(frequency[index])
+    offset = -curve[1] / (2 * curve[0])
+    return float(np.polyval(curve, offset)), float(math.exp(x[1] + offset))
+
+
 def loop_gain(frequency, node_a, node_b):
     """Loop gain at a gate resistor from two current injections.
 
@@ -270,7 +314,9 @@ def transient_figures(folder, name):
     current = data["lna_current"]
     if not current[-1] > 0:
         raise MeasureError("lna current is not positive at the end of the record")
-    figures = {"settle_us": settle_time(time, current, data["start"][0]) * 1e6}
+    start = data["start"][0]
+    figures = {"settle_us": settle_time(time, current, start) * 1e6,
+               "overshoot_pct": overshoot(time, current, start) * 100}
     if "own_current" in data:
         tail = time >= time[-1] - 20e-6
         figures["ibias_ua"] = float(np.mean(data["own_current"][tail])) * 1e6
@@ -285,25 +331,43 @@ def bench_pdrelease(folder):
     return transient_figures(folder, "pdrelease.raw")
 
 
+def bench_zback(folder):
+    data = read_raw(os.path.join(folder, "zback.raw"))
+    peak, frequency = impedance_peak(data["frequency"].real, data["z"], 1e6, 100e6)
+    return {"zpeak_ohm": peak, "zpeak_mhz": frequency / 1e6}
+
+
+def margin_at_stopper(folder, stem):
+    """Phase margin and crossover of the loop injected as STEM_a.raw and STEM_b.raw."""
+    at_a = read_raw(os.path.join(folder, f"{stem}_a.raw"))
+    at_b = read_raw(os.path.join(folder, f"{stem}_b.raw"))
+    frequency = at_a["frequency"].real
+    gain = loop_gain(frequency, (at_a["va"], at_a["vb"]), (at_b["va"], at_b["vb"]))
+    return phase_margin(frequency, gain)
+
+
 def bench_stability(folder):
     figures = {}
     for loop in ("fvf", "replica"):
-        at_a = read_raw(os.path.join(folder, f"stability_{loop}_a.raw"))
-        at_b = read_raw(os.path.join(folder, f"stability_{loop}_b.raw"))
-        gain = loop_gain(at_a["frequency"].real,
-                         (at_a["va"], at_a["vb"]), (at_b["va"], at_b["vb"]))
-        margin, crossover = phase_margin(at_a["frequency"].real, gain)
+        margin, crossover = margin_at_stopper(folder, f"stability_{loop}")
         figures[f"pm_{loop}_deg"] = margin
         figures[f"crossover_{loop}_mhz"] = crossover / 1e6
     return figures
 
 
+def bench_stability_release(folder):
+    margin, crossover = margin_at_stopper(folder, "stability_release")
+    return {"pm_release_deg": margin, "crossover_release_mhz": crossover / 1e6}
+
+
 BENCHES = {
     "noise_rf": bench_noise_rf,
     "noise_lf": bench_noise_lf,
+    "zback": bench_zback,
     "ramp": bench_ramp,
     "pdrelease": bench_pdrelease,
     "stability": bench_stability,
+    "stability_release": bench_stability_release,
 }
 
 

@@ -139,6 +139,100 @@ def test_settle_unsettled_fails():
         measure.settle_time(time, 1 - np.exp(-time / 50e-6), 0.0, final=1.0)
 
 
+# overshoot
+
+def spike(time, at, height, width=0.3e-6):
+    return height * np.exp(-((time - at) / width) ** 2)
+
+
+def test_overshoot_known_answer():
+    time = np.linspace(0, 100e-6, 100001)
+    final = 1.6e-3
+    current = final * (1 - np.exp(-time / 5e-6)) + spike(time, 60e-6, 0.8e-3)
+    assert measure.overshoot(time, current, 0.0) == pytest.approx(0.5, rel=1e-4)
+
+
+def test_overshoot_of_undershoot_is_zero():
+    time = np.linspace(0, 100e-6, 10001)
+    current = 1.6e-3 * (1 - 0.4 * np.exp(-time / 5e-6))
+    assert measure.overshoot(time, current, 0.0) == pytest.approx(0, abs=1e-12)
+
+
+def test_overshoot_takes_highest_spike_in_both_orders():
+    time = np.linspace(0, 100e-6, 100001)
+    final = np.full_like(time, 1.6e-3)
+    first = final + spike(time, 20e-6, 0.4e-3) + spike(time, 40e-6, 0.8e-3)
+    second = final + spike(time, 20e-6, 0.8e-3) + spike(time, 40e-6, 0.4e-3)
+    assert measure.overshoot(time, first, 0.0) == pytest.approx(0.5, rel=1e-6)
+    assert measure.overshoot(time, second, 0.0) == pytest.approx(0.5, rel=1e-6)
+
+
+def test_overshoot_ignores_spike_before_start():
+    time = np.linspace(0, 100e-6, 100001)
+    current = 1.6e-3 + spike(time, 10e-6, 3.2e-3) + spike(time, 30e-6, 0.4e-3)
+    assert measure.overshoot(time, current, 20e-6) == pytest.approx(0.25, rel=1e-6)
+
+
+def test_overshoot_bad_input_fails():
+    time = np.linspace(0, 100e-6, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.overshoot(time, np.ones(101), 200e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.overshoot(time, -np.ones(101), 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.overshoot(time, np.ones(100), 0.0)
+
+
+# impedance peak
+
+def tank(frequency, resistance, centre, quality):
+    """Parallel RLC, whose |Z| peaks at exactly resistance at centre."""
+    ratio = frequency / centre
+    return resistance / (1 + 1j * quality * (ratio - 1 / ratio))
+
+
+def test_impedance_peak_of_tank():
+    frequency = np.logspace(6, 8, 201)
+    peak, at = measure.impedance_peak(frequency, tank(frequency, 114.0, 22.3e6, 1.5), 1e6, 100e6)
+    assert peak == pytest.approx(114.0, rel=1e-3)
+    assert at == pytest.approx(22.3e6, rel=2e-3)
+
+
+def test_impedance_peak_takes_higher_in_both_orders():
+    frequency = np.logspace(6, 8, 201)
+    for centres in ((3e6, 29e6), (29e6, 3e6)):
+        impedance = np.abs(tank(frequency, 60.0, centres[0], 5)) \
+            + np.abs(tank(frequency, 103.0, centres[1], 5))
+        peak, at = measure.impedance_peak(frequency, impedance, 1e6, 100e6)
+        dense = np.logspace(6, 8, 200001)
+        exact = np.abs(tank(dense, 60.0, centres[0], 5)) + np.abs(tank(dense, 103.0, centres[1], 5))
+        assert at == pytest.approx(dense[np.argmax(exact)], rel=2e-3)
+        assert peak == pytest.approx(exact.max(), rel=1e-3)
+
+
+def test_impedance_peak_stays_in_band():
+    frequency = np.logspace(5, 9, 401)
+    impedance = tank(frequency, 80.0, 20e6, 2) + tank(frequency, 500.0, 400e6, 5)
+    peak, at = measure.impedance_peak(frequency, impedance, 1e6, 100e6)
+    assert at < 100e6
+    assert peak < 200
+
+
+def test_impedance_peak_at_band_end():
+    frequency = np.logspace(6, 8, 21)
+    peak, at = measure.impedance_peak(frequency, 10 + frequency / 1e6, 1e6, 100e6)
+    assert at == pytest.approx(100e6)
+    assert peak == pytest.approx(110)
+
+
+def test_impedance_peak_short_sweep_fails():
+    frequency = np.logspace(6, 7.5, 20)
+    with pytest.raises(measure.MeasureError):
+        measure.impedance_peak(frequency, np.ones(20), 1e6, 100e6)
+    with pytest.raises(measure.MeasureError):
+        measure.impedance_peak(frequency, np.ones(19), 1e6, 10e6)
+
+
 # loop gain and phase margin
 
 def two_port_case(frequency, resistance=500.0):
@@ -262,6 +356,17 @@ def test_ramp_gives_own_current(tmp_path):
     assert figures["ibias_ua"] == pytest.approx(240, rel=1e-3)
 
 
+def test_transient_gives_overshoot(tmp_path):
+    time = np.linspace(0, 420e-6, 42001)
+    start = 20e-6
+    current = np.where(time < start, 0.0, 1.6e-3 * (1 - np.exp(-(time - start) / 8e-6)))
+    current += spike(time, 100e-6, 0.8e-3)
+    write_raw(tmp_path / "pdrelease.raw",
+              {"time": time, "lna_current": current, "start": np.full_like(time, start)})
+    figures = measure.bench_pdrelease(str(tmp_path))
+    assert figures["overshoot_pct"] == pytest.approx(50, abs=1)
+
+
 def test_transient_without_start_fails(tmp_path):
     time = np.linspace(0, 1e-4, 101)
     write_raw(tmp_path / "ramp.raw", {"time": time, "lna_current": 1 + 0 * time})
@@ -331,3 +436,39 @@ def test_stability_from_written_injections(tmp_path):
     margin, crossover = measure.phase_margin(frequency, expected)
     assert figures["pm_fvf_deg"] == pytest.approx(margin, abs=0.01)
     assert figures["crossover_replica_mhz"] == pytest.approx(crossover / 1e6, rel=1e-4)
+
+
+def test_zback_peak_from_written_sweep(tmp_path):
+    frequency = np.logspace(6, 8, 201)
+    write_raw(tmp_path / "zback.raw",
+              {"frequency": frequency.astype(complex), "z": tank(frequency, 103.0, 29e6, 1.5)},
+              "AC Analysis")
+    figures = measure.bench_zback(str(tmp_path))
+    assert figures["zpeak_ohm"] == pytest.approx(103, rel=1e-3)
+    assert figures["zpeak_mhz"] == pytest.approx(29, rel=2e-3)
+
+
+def test_zback_missing_file_fails(tmp_path):
+    assert measure.main(["zback", "--dir", str(tmp_path)]) == 1
+
+
+def test_stability_release_from_written_injections(tmp_path):
+    frequency = np.logspace(-2, 9, 111)
+    expected, node_a, node_b = two_port_case(frequency)
+    for side, nodes in (("a", node_a), ("b", node_b)):
+        write_raw(tmp_path / f"stability_release_{side}.raw",
+                  {"frequency": frequency.astype(complex), "v(va)": np.array(nodes[0]),
+                   "v(vb)": np.array(nodes[1])}, "AC Analysis")
+    figures = measure.bench_stability_release(str(tmp_path))
+    margin, crossover = measure.phase_margin(frequency, expected)
+    assert figures["pm_release_deg"] == pytest.approx(margin, abs=0.01)
+    assert figures["crossover_release_mhz"] == pytest.approx(crossover / 1e6, rel=1e-4)
+
+
+def test_stability_release_missing_side_fails(tmp_path):
+    frequency = np.logspace(-2, 9, 111)
+    _, node_a, _ = two_port_case(frequency)
+    write_raw(tmp_path / "stability_release_a.raw",
+              {"frequency": frequency.astype(complex), "v(va)": np.array(node_a[0]),
+               "v(vb)": np.array(node_a[1])}, "AC Analysis")
+    assert measure.main(["stability_release", "--dir", str(tmp_path)]) == 1
