@@ -41,8 +41,10 @@ xs nout sg vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 
 * riso of 20 ohm damps the follower against cdec and keeps the 10 mhz impedance low
 xriso nout vbias sky130_fd_pr__res_generic_po w=4 l=1.7 mult=1 m=1
-* 81 pf shorts the choke's cold end at 2.4 ghz and moves the follower's output pole down for phase margin
-xcdec vbias vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=45 m=45
+* 119 pf shorts the choke's cold end at 2.4 ghz. against the follower's inductive output
+* it holds the impedance peak seen from the lna gate under 100 ohm, and it moves the
+* output pole down for phase margin
+xcdec vbias vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=66 m=66
 
 * vcas generator, whose diode also biases the level-shift sinks
 * 60 kohm over the diode puts m1's drain near 0.35 v
@@ -50,6 +52,11 @@ xrvc ivc nvd vss sky130_fd_pr__res_high_po w=0.69 l=128 mult=1 m=1
 xdvc nvd nvd vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2
 xrvf ivc vcas vss sky130_fd_pr__res_high_po w=0.69 l=210 mult=1 m=1
 xcvc vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=3 m=3
+
+* start-up dump, off in operation because ird sits below vcas
+* while vcas lags at power-up and release, the replica current that the cut-off
+* replica cascode cannot take lifts vcas instead of railing ird onto vbias
+xdump ird ird vcas vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1
 
 * wire estimates
 cw_nrd nrd vss 10f
