@@ -1,50 +1,50 @@
 Design notes
 ============
 
-The first cut follows the block structure of the kembias architecture. Its operating point differs from that document's table (section Operating point), and the failures met while it was built are listed after the table with their causes and fixes. Figures come from ``signoff sim`` runs of the named testbench on the schematic.
+The design follows the block structure of the kembias architecture. Its operating point differs from that document's table (section Operating point), and the failures met while it was built are listed after the table with their causes and fixes. Figures come from ``signoff sim`` runs of the named testbench on the schematic, unless a note names another run.
 
 Operating point against the architecture
 ----------------------------------------
 
-The values below are from ``signoff sim signoff/kembias.toml op --corner tt`` on the schematic.
+The values below are from ``signoff sim signoff/kembias.toml op --corner tt`` and the stability_release testbench on the schematic.
 
 .. list-table::
    :header-rows: 1
 
    * - Quantity
      - Architecture
-     - First cut
+     - Design
      - Reason
    * - M1 gate voltage
      - about 0.6 V
-     - 0.774 V
-     - 24.6 mS needs about 41 µA a finger (1.65 mA) at 0.35 V of drain voltage, which puts M1 near 0.77 V
+     - 0.773 V
+     - 24.5 mS needs about 41 µA a finger (1.65 mA) at 0.35 V of drain voltage, which puts M1 near 0.77 V
    * - ird
      - about 0.95 V
-     - 0.956 V
+     - 0.961 V
      - the composite native follower needs about 0.18 V of VGS
    * - Reference branch, Iref·Rref
      - 5 to 10 µA, about 63 mV
-     - 6.9 µA, 74 mV
+     - 6.9 µA, 75 mV
      - strings of 14 fingers at 3.4 µA sit at M1's inversion level, about 1.4 µA a square
    * - Replica current
      - about 160 µA
-     - 124 µA
-     - three fingers at M1's 41 µA a finger
+     - 165 µA
+     - four fingers at M1's 41 µA a finger
    * - Follower currents
      - 10 and 60 µA
-     - 13 and 79 µA
-     - each includes its level-shift sink (3.4 and 21 µA)
+     - 14 and 83 µA
+     - each includes its level-shift sink (3.4 and 22 µA)
    * - Cdec, Riso
      - 40 to 50 pF, about 35 Ω
-     - 81 pF, 20 Ω
-     - the 10 MHz impedance at the slow corner (see below)
+     - 119 pF, 20 Ω
+     - the impedance at and above 10 MHz at the slow corners (see below)
    * - Own current
      - about 257 µA
-     - 241 µA
-     - reference 14, cascode bias 3.5, replica 124, followers 92, vcas 7, start-up and power-down 0.6
+     - 286 µA
+     - reference 14, cascode bias 3.5, replica 165, followers 97, vcas 7, start-up and power-down 0.6
 
-Mismatch is not yet inside the architecture's 3σ budget (section Budgets). σ(gm) from the 30-sample runs is 3.9 % at tt against 3.0 %, and the gm_sigma row stands in signoff/pending.
+Mismatch is not inside the architecture's 3σ budget (section Budgets). The estimate from each device's gm sensitivity and its kit mismatch is σ(gm) = 4.0 % at tt against 3.0 %, and the section on gm over mismatch below gives the attempts made.
 
 Output follower had no loop gain
 ----------------------------------------
@@ -92,3 +92,52 @@ Input match of the LNA fixture
 ------------------------------
 
 The 40-finger M1 has only about 145 fF of gate capacitance, and the 22 nH choke resonates with it near 2.8 GHz. A match without added capacitance needs Ls near 0.3 nH and Lg of 25 to 37 nH, and the choke's loss then sits in a high-Q gate network. The fixture adds 0.6 pF from gate to source, which brings Ls to 1.1 nH and Lg to 5.2 nH and keeps the choke's share of the noise figure near 0.08 dB.
+
+gm over mismatch
+----------------
+
+The locked rows hold every one of 30 fixed-seed samples within 19.125 to 30.625 mS. gm follows 1/R of res_high_po, so at cold_fast (ff, 0 C, resistors low) the nominal gm is 1.20 times the typical, 29.56 mS against 24.53 mS, and leaves 3.6 % for mismatch. The largest of 30 samples lies near 2σ above the mean, so gm_mismatch_crossings needs σ(gm) under about 1.8 % at cold_fast. The sensitivity of gm to each device's threshold, times the kit's mismatch for that device, gives σ(gm) = 4.0 % at tt. The replica against M1 is 60 % of that variance, because M1's gm moves 1.0 % for each mV of gate voltage and the replica's four fingers have σ(Vt) = 3.0 mV. The reference PMOS (10 %), the replica follower (8 %), M1 itself (6 %) and the pair's diode side (9 %) make most of the rest. Three attempts were made.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Result
+   * - 1. The replica from three to four fingers (+41 µA, own current 241 to 286 µA), and the reference and output PMOS in pfet_01v8, which matches 1.9 times better than pfet_01v8_lvt
+     - σ(gm) estimate from 4.35 to 3.85 % at tt. The 30-sample run gave 3.61 % at tt and 3.30 % at cold_fast, with the largest cold_fast sample at 31.54 mS. pfet_01v8 was then given up (see below), and with pfet_01v8_lvt the estimate is 3.97 %.
+   * - 2. The pair's ratio and inversion level (K of 3 and 4, 8 to 16 strings), each with Rref set again for the typical gm
+     - gm at cold_fast over gm at tt stays between 1.201 and 1.206, so the reference gives no lever on the cold_fast nominal
+   * - 3. The replica at five fingers (own current 328 µA, beyond the 300 µA limit), to see whether current alone would do
+     - 3.42 % at tt, and the largest cold_fast sample still at 31.33 mS
+
+The replica alone needs at least ten fingers (410 µA) to bring σ(gm) to 1.8 %, so gm_mismatch_crossings is out of reach within the own-current limit. It stays in signoff/pending with its figure, and so does the project's gm_sigma row, whose 3 % budget the replica alone nearly uses at the slow corner. A netlist change also moves the fixed-seed draws between devices, so the worst sample moves by a few tenths of a mS from one netlist to the next.
+
+Saturation margin of the output mirrors
+---------------------------------------
+
+The headroom testbench prints vds − vdsat of every device that must be saturated. On the first cut the follower mirrors (xpfb, xpfr) kept 12 to 40 mV, because their quarter-width cascodes ran at four times the unit's current density and took the extra VSG from the mirror below. The reference cascode xcb kept 16 mV at the fast corner, and at ff, 85 C and 1.62 V with low passives xcfb, xcfr and the vcas cascode were in triode, since the X nodes and vcas rise with the pair's overdrive there. The follower cascodes are now full width, the level shifts are 0.28 V instead of 0.38 V (the followers keep 70 mV at the slow corner), the vcas branch has no cascode, and xpc is 2.5 µm wide, which lifts vpc so that the mirrors and the cascodes both keep margin. The least margin is now 55 mV (xcb at the fast corner), and at least 57 mV at every crossing. The full-width cascodes load the X node again (see Heavy X node), which the larger Cdec below takes back.
+
+Start-up sense at cold_fast
+---------------------------
+
+At cold_fast the running vn is lowest (0.79 V), and the W 0.42 µm, L 4 µm sense device lost to the pull-up there. vsu stayed at 1.35 V and the injector leaked about 5 nA into the reference. The sense device is now a string of the pair's own fingers, which carries half of side a's current once the reference runs, and vsu is under 20 mV at every corner and crossing. The headroom testbench prints the injector current, held under 1 nA.
+
+pfet_01v8 in the mirror
+-----------------------
+
+The first attempt above moved the reference and output PMOS to pfet_01v8 for its matching. Its VSG at the unit's current is about 1.2 V at tt, so vp sat near 0.6 V, and at ss and 0 C the 1 ms supply ramp left the reference in a second state with vp = vn = 0.62 V and the injector on, where the mirror ran too little current to release the sense string. The slowramp testbench read 0.18 mS at the slow corner. An injector that lifted vn from vdd instead started the reference but let the output mirror run far over at release. The mirror is back in pfet_01v8_lvt.
+
+Turn-on spike and the transient step
+------------------------------------
+
+With a 0.5 µs maximum step the transients under-resolved the turn-on, and at ss, 0 C and 1.62 V with low passives the step added a ringing that read as 58 µs of settling against 27.6 µs at 20 ns. The ramp and pdrelease testbenches now use 50 ns, within 1.2 % of the peak and 0.07 µs of the settling at 20 ns, and they print the overshoot. The overshoot was 52 % at tt and 108 % at cold_fast: vcas lags at turn-on, the replica cascode is off, ird rails to vdd, and the closed bypass carries it onto vgf and vbias. A diode-connected nfet_01v8_lvt from ird to vcas, off in operation because ird sits 0.17 V or more below vcas, now lets the replica current lift vcas instead, and the overshoot is under 0.2 % at every corner (doc/turnon.png).
+
+Impedance peak above 10 MHz
+---------------------------
+
+Seen back from the gate, the output follower rings against Cdec, and the 10 MHz point of z_back sits on the flank of a peak of 103 Ω near 28 MHz at tt and 115 Ω near 21 MHz at hot_slow. Raising Riso to 30 Ω pushed the 10 MHz figure to 107 Ω, and a wider shunt device moved the peak by 2 to 3 Ω. Cdec from 81 to 119 pF lowers the peak by about 17 Ω and raises the follower's phase margin by about 7°. With the full-width cascodes the peak is 102 Ω at hot_slow, and the z_back_peak stretch row prints it.
+
+Follower at a quarter of its current
+------------------------------------
+
+Just after release the output follower runs at about a quarter of its current. The stability_release testbench draws three quarters of the follower's own current, measured at each corner, off its X node. With 81 pF of Cdec the margin was 44.4° at cold_fast. With 119 pF it is at least 54°.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The kembias architecture was reviewed before design work by reviewers who had only the specification and that document. They worked concrete cases by hand against the kit's model files and ran no simulation. A second reading of the architecture added the last two rows. Each row below gives the failing case, its severity, the fix taken, and the run that covers it. All covering rows run in ``signoff run signoff/kembias.toml`` at tt, slow and fast on the schematic netlists.
+The kembias architecture was reviewed before design work by reviewers who had only the specification and that document. They worked concrete cases by hand against the kit's model files and ran no simulation. A second reading of the architecture added the last two rows. Each row below gives the failing case, its severity, the fix taken, and the run that covers it. The covering rows run in ``signoff run signoff/kembias.toml`` at tt, slow, fast, cold_fast and hot_slow, and the device margins in ``signoff run signoff/kembias_headroom.toml``. The review of the first cut added the last five rows.
 
 .. list-table::
    :header-rows: 1
@@ -21,20 +21,20 @@ The kembias architecture was reviewed before design work by reviewers who had on
      - drain_noise row, with each block's share printed by the noise_lf testbench
    * - Riso of 30 Ω cannot damp the output FVF against 10 pF of Cdec.
      - likely misses stability_fvf
-     - Cdec is 81 pF and Riso 20 Ω. The larger Cdec moves the follower's output pole down and gives 52 to 54° of margin.
-     - stability_fvf row (loop broken at the shunt device's gate stopper by double current injection). The run at a quarter of the follower current is not yet a testbench and stands in signoff/pending as fvf_release_stability.
+     - Cdec is 119 pF and Riso 20 Ω. The larger Cdec moves the follower's output pole down and gives 57 to 60° of margin.
+     - stability_fvf row (loop broken at the shunt device's gate stopper by double current injection). The run at a quarter of the follower current is the stability_fvf_release row.
    * - The 10 MHz impedance budget left out the choke's 22 Ω series resistance.
      - likely misses z_back
      - The budget carries the choke. The output FVF has a level shift so that its shunt device runs at moderate inversion, and a composite native follower, which raise its loop gain.
      - z_back row
    * - The gm mismatch budget counted only Mrep, at 2.1σ.
      - likely misses gm_mismatch at fast
-     - Every gate-setting device is budgeted at 3σ. The reference PMOS unit was raised to 16 µm by 4 µm. The measured σ(gm) is still above the 3 % budget, and the gm_sigma row of the project configuration stands in signoff/pending.
+     - Every gate-setting device is budgeted at 3σ. The reference PMOS unit was raised to 16 µm by 4 µm and the replica to four fingers. σ(gm) is still above the 3 % budget, and the gm_sigma and gm_mismatch_crossings rows stand in signoff/pending with the attempts in the design notes.
      - gm_mismatch row, 30 samples at each corner
    * - The constant-gm tracking to M1 was assumed, and the reference's operating point was inconsistent (5 µA through 20 kΩ puts the pair far from M1's inversion level).
      - risk to gm at slow and fast
-     - The pair is built from M1's own finger in strings of 14 in series, at about 1.4 µA a square against M1's 1.3, so it shares M1's bin. Iref·Rref is about 77 mV.
-     - gm row at each corner (21.77 and 28.37 mS against 24.56 at tt)
+     - The pair is built from M1's own finger in strings of 14 in series, at about 1.4 µA a square against M1's 1.3, so it shares M1's bin. Iref·Rref is about 75 mV.
+     - gm row at each corner (21.46 to 29.56 mS against 24.53 at tt), and the tracking sweep in doc/crossings.rst
    * - Reference-pair mismatch: strings of 7 fingers against 4 strings give about 2.3 mV of offset, 3.7 % of gm, which a 30-sample run can hide.
      - risk to gm_mismatch
      - The pair is 28 fingers against 112 (two and eight strings of 14), about 1.3 mV or 2 % of gm. The total σ(gm) is still above the budget and is listed.
@@ -43,3 +43,23 @@ The kembias architecture was reviewed before design work by reviewers who had on
      - risk to gm after layout
      - The cascoded PMOS outputs are in kembias_ref, inside kembias_core, as one array with the reference PMOS. kembias_mirror keeps only Rf and Cf, and vpf is a port of the core.
      - drawn_core in signoff/pending (LVS and the extracted gm row, once drawn)
+   * - Output mirror headroom. The follower mirrors xpfb and xpfr keep 12 to 40 mV of vds − vdsat at every corner, and at ff, 85 C, 1.62 V with low passives they, xcfb, xcfr and the vcas cascode are in triode and the ripple reads 0.092 %.
+     - risk to ripple and to gm at the crossings
+     - Full-width follower cascodes, level shifts of 0.28 V, no cascode on the vcas branch, and xpc at 2.5 µm. The least margin is 55 mV at the five corners and 57 mV at the crossings.
+     - sat_margin row (at least 50 mV) of signoff/kembias_headroom.toml, and the crossing table in doc/crossings.rst
+   * - Start-up at cold_fast. vsu stays at 1.33 V because the sense device loses to the pull-up where vn is lowest, so the injector is never released and leaks 4.5 nA into the reference.
+     - risk to gm and start-up
+     - The sense device is a string of the pair's own fingers. vsu is under 20 mV at every corner and crossing.
+     - injector row (at most 1 nA) of signoff/kembias_headroom.toml, startup row
+   * - Transient time step. The 0.5 µs step under-resolves the turn-on, where the LNA current spikes by 53 % at tt, and adds a false ringing to settle_pd at ss, 0 C, 1.62 V with low passives.
+     - false settling figures, and an unseen spike
+     - 50 ns maximum step, and overshoot_pct printed. A diode-connected lvt device from ird to vcas takes the replica current while vcas lags, which brings the spike under 0.2 %.
+     - settle_ramp and settle_pd rows, overshoot_pct of the ramp and pdrelease testbenches
+   * - Impedance above 10 MHz. Seen back from the gate the impedance peaks at 103 Ω near 29 MHz at tt and 114 Ω near 22 MHz at slow, and 10 MHz sits on the flank (97 Ω at hot_slow).
+     - risk to z_back after extraction
+     - Cdec from 81 to 119 pF. The peak is printed from 1 to 100 MHz.
+     - z_back row, and the z_back_peak stretch row
+   * - Follower stability after release. The output follower runs at about a quarter of its current just after release, and no testbench shows its margin.
+     - risk of ringing at release
+     - The stability_release testbench draws three quarters of each corner's own follower current off the X node. With the larger Cdec the margin is at least 54°.
+     - stability_fvf_release row (at least 45°)
