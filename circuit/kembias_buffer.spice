@@ -49,15 +49,4 @@ xdvc nvd nvd vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=
 xrvf ivc vcas vss sky130_fd_pr__res_high_po w=0.69 l=210 mult=1 m=1
 xcvc vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=3 m=3
 
-* wire estimates
-cw_nrd nrd vss 10f
-cw_ng ng vss 20f
-cw_nout nout vss 30f
-cw_nvd nvd vss 3f
-cw_fg fg vss 5f
-cw_sg sg vss 5f
-cw_sl sl vss 5f
-cw_slr slr vss 5f
-cw_nf nf vss 10f
-cw_nfr nfr vss 5f
 .ends kembias_buffer

@@ -76,17 +76,4 @@ xcfr ifr vpcf pfr vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=1
 xpvc pvc vpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=2 m=2
 xcvc ivc vpcf pvc vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
 
-* wire estimates
-cw_vp vp vss 20f
-cw_vn vn vss 20f
-cw_vpc vpc vss 10f
-cw_vpcf vpcf vss 10f
-cw_ns ns vss 10f
-cw_pa pa vss 5f
-cw_pb pb vss 5f
-cw_vsu vsu vss 3f
-cw_prep prep vss 10f
-cw_pfb pfb vss 5f
-cw_pfr pfr vss 3f
-cw_pvc pvc vss 3f
 .ends kembias_ref
