@@ -1,24 +1,38 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := op noise_rf noise_lf zback ripple ramp pdrelease slowramp stability
 BENCH ?= op
 CORNER ?= tt
 
-.PHONY: setup typical sim tests signoff test lock
+.PHONY: setup typical sim tests layout picture signoff test lock
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-typical:
+typical: layout
 	@for bench in $(BENCHES); do signoff sim signoff/kembias.toml $$bench --corner tt --samples 0 || exit 1; done
 
-sim:
+sim: layout
 	signoff sim signoff/kembias.toml $(BENCH) --corner $(CORNER)
 
 tests:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# magic reads an existing cell instead of drawing it, so the folder starts empty
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/kembias_core.tcl < /dev/null > magic.log 2>&1; \
+	grep -q "^Error" magic.log && { grep "^Error" magic.log; exit 1; }; \
+	test -f kembias_core.mag -a -f kembias_core.gds || { tail -20 magic.log; exit 1; }
+
+picture: layout
+	$(PYTHON_EXE) layout/picture.py
+
+signoff: layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 

@@ -323,7 +323,8 @@ proc centroid {groups rows columns} {
 # rows: every unit is {cell x y nets kind}, with x and y its origin in the row;
 # nets is a dict of terminal names to nets
 
-proc array_rows {cell table columns body} {
+# rings abut unless a spacing is given, which keeps each unit in its own ring
+proc array_rows {cell table columns body {spacing ""}} {
     set groups {}
     set total 0
     foreach {name count s g d} $table {
@@ -338,7 +339,12 @@ proc array_rows {cell table columns body} {
     # dummies on every edge
     set edge [lrepeat $columns dummy]
     set grid [concat [list $edge] $grid [list $edge]]
-    set step [pitch $cell]
+    if {$spacing eq ""} {
+        set step [pitch $cell]
+    } else {
+        lassign [extent $cell] x1 y1 x2 y2
+        set step [expr {$x2 - $x1 + [i $spacing]}]
+    }
     set out {}
     foreach line $grid {
         set line [concat dummy $line dummy]
@@ -411,7 +417,7 @@ proc mos_terminals {cell x y nets kind body} {
     if {$n > 2} {
         # a string: strap the gate pads on both sides and join them past the source end
         set bottom [dict get $info bottom]
-        set join2 [expr {[lindex $left 0] - 6 - 34}]
+        set join2 [expr {([lindex $left 0] + [lindex $left 2]) / 2 - 36 - 30}]
         set join1 [expr {$join2 - 40}]
         rect metal1 [expr {$x + $join1}] [expr {$y + [lindex $pad 1] - 6}] \
             [expr {$x + [lindex $pad 2] + 12}] [expr {$y + [lindex $pad 3] + 6}]
@@ -427,6 +433,11 @@ proc mos_terminals {cell x y nets kind body} {
     }
     set yg [expr {[lindex $pad 1] - 6 + 36}]
     via1 $x [expr {$y + $yg}]
+    if {$n == 2} {
+        # the lone bottom gate contact is under metal1's minimum area at short l
+        set yb [expr {[lindex [dict get $info bottom] 3] + 6 - 36}]
+        square metal1 $x [expr {$y + $yb}] 36
+    }
     lappend out [list top [dict get $nets g] $x [expr {$y + $yg}]]
 
     # a source on the body net is tied to the guard ring in local interconnect
@@ -481,7 +492,8 @@ proc straight_block {name width length segments a b} {
     return $out
 }
 
-# two resistors of unlike length share one row, the shorter one's segments spread evenly
+# two resistors of unlike length share one row, the shorter one's segments spread evenly;
+# their rings do not line up, so each segment keeps its own
 proc interdigitated_block {table} {
     lassign $table long_name long_width long_length long_count long_a long_b \
         short_name short_width short_length short_count short_a short_b
@@ -509,13 +521,13 @@ proc interdigitated_block {table} {
         set next [expr {$done($kind) == [set ${kind}_count] ? [set ${kind}_b] : "${name}_$done($kind)"}]
         set cell [set ${kind}_cell]
         if {$done($kind) % 2} {
-            lappend out [list $cell [dict create bottom $previous($kind) top $next] abut]
+            lappend out [list $cell [dict create bottom $previous($kind) top $next]]
         } else {
-            lappend out [list $cell [dict create top $previous($kind) bottom $next] abut]
+            lappend out [list $cell [dict create top $previous($kind) bottom $next]]
         }
         set previous($kind) $next
     }
-    lappend out [list $long_cell [dict create top vss bottom vss] abut]
+    lappend out [list $long_cell [dict create top vss bottom vss]]
     return $out
 }
 
@@ -556,7 +568,8 @@ foreach {name count device w l s g d} $nmos_devices {
 lappend rows [spaced_row $entries vss]
 
 set follower_cell [unit follower_unit $follower_device [concat $follower_unit nf 1]]
-foreach row [array_rows $follower_cell $follower_array $follower_columns vss] { lappend rows $row }
+# abutted native units leave their tip implants 0.66 um apart, under hvntm.2
+foreach row [array_rows $follower_cell $follower_array $follower_columns vss 0] { lappend rows $row }
 
 set entries {}
 foreach {name width length segments a b} $resistors {
@@ -733,7 +746,7 @@ proc draw_channel {terminals tracks y0} {
 # place and route
 
 set drawing 1
-set band [pack $mim_terminals]
+set band [pack [mim_terminals $mim_row $mim_x0 0]]
 set band_height [channel_height [lindex $band 0]]
 set y [expr {$band_height + [i 4]}]
 
@@ -784,7 +797,7 @@ foreach u [dict get $mim_row units] {
 }
 set placed [mim_terminals $mim_row $mim_x0 $mim_y0]
 foreach t $placed { set mim_stub([lindex $t 2],[lindex $t 3]) 1 }
-draw_channel $placed [lindex [pack $placed] 1] [i $margin]
+draw_channel $placed [lindex $band 1] [i $margin]
 
 # spines and port labels
 foreach net [array names spine] {
