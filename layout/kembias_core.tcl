@@ -49,16 +49,17 @@ set follower_array {
 }
 
 # single devices: name, count, device, w, l, source, gate, drain
+# placed in this order, the last nearest the spines
 set nmos_devices {
+    xsdn  1 sky130_fd_pr__nfet_01v8 0.42 4    vss vn   vsu
+    xsinj 1 sky130_fd_pr__nfet_01v8 4    0.5  vn  vsu  vp
+    xdvc  2 sky130_fd_pr__nfet_01v8 4    4    vss nvd  nvd
     xrc   3 sky130_fd_pr__nfet_01v8 5    0.15 nrd vcas ird
     xrep  3 sky130_fd_pr__nfet_01v8 5    0.15 vss ng   nrd
     xsr   1 sky130_fd_pr__nfet_01v8 2    0.15 vss slr  ng
-    xs    6 sky130_fd_pr__nfet_01v8 2    0.15 vss sg   nout
     xnlsr 1 sky130_fd_pr__nfet_01v8 4    4    vss nvd  slr
     xnls  6 sky130_fd_pr__nfet_01v8 4    4    vss nvd  sl
-    xdvc  2 sky130_fd_pr__nfet_01v8 4    4    vss nvd  nvd
-    xsdn  1 sky130_fd_pr__nfet_01v8 0.42 4    vss vn   vsu
-    xsinj 1 sky130_fd_pr__nfet_01v8 4    0.5  vn  vsu  vp
+    xs    6 sky130_fd_pr__nfet_01v8 2    0.15 vss sg   nout
 }
 set pmos_devices {
     xpc  1 sky130_fd_pr__pfet_01v8_lvt 2    2  vdd vpc vpc
@@ -66,43 +67,48 @@ set pmos_devices {
 }
 
 # res_high_po in straight segments: name, width, length, segments, ends
+# every segment adds the model's head resistance, so rref, which sets gm, stays whole
 set resistors {
-    xrref 2.85 93.5 4  ns  vss
+    xrref 2.85 93.5 1  ns  vss
     xrg   0.69 1260 14 ird vgf
-    xrpc  0.35 540  6  vpc vpcf
     xrvf  0.69 210  3  ivc vcas
     xrvc  0.69 128  2  ivc nvd
     xrgr  2.85 3    1  ird fg
     xrgs  2.85 3    1  sl  sg
 }
 
+# the cascode gate filter sits beside the cascodes, so vpcf stays short
+set cascode_filter_resistor {xrpc 0.35 540 6 vpc vpcf}
+set cascode_filter_capacitor {xcpc 30 vpcf vdd}
+
 # level shifts of the two followers, interdigitated
 set shift_pair {
-    xrlsr 0.69 233 12 ifr slr
-    xrls  0.69 38  2  ifb sl
+    xrlsr 0.69 233 6 ifr slr
+    xrls  0.69 38  1 ifb sl
 }
 
 # riso: width, length, ends
 set riso {4 1.7 nout vbias}
 
 # mim capacitors: name, units, side, top plate, bottom plate
+# the level-shift bypasses sit nearest the spines, so the follower x nodes stay light
 set mim_rows 19
 set capacitors {
-    xcdec 45 30 vbias vss
-    xcg   22 30 vgf   vss
-    xcd   8  30 ird   vss
-    xcvc  3  30 vcas  vss
-    xcpc  1  30 vpcf  vdd
     xcls  1  32 ifb   sl
     xclsr 1  13 ifr   slr
+    xcvc  3  30 vcas  vss
+    xcd   8  30 ird   vss
+    xcg   22 30 vgf   vss
+    xcdec 45 30 vbias vss
 }
 
 set ports {vdd vss vp vpc vn vsu vpf ird ifb ifr ivc vgf vbias vcas}
 
 # rules of the routing grid, in um
-set track_pitch 0.8
+# tracks and spines are spread past their minimum to keep coupling off the follower nodes
+set track_pitch 1.2
 set track_width 0.4
-set spine_pitch 1.2
+set spine_pitch 3.0
 set margin 1.2
 set unit_gap 1.5
 
@@ -385,7 +391,7 @@ proc spaced_row {entries body} {
 
 # terminals of a placed unit: {side net x y}, in the row's coordinates
 
-proc mos_terminals {cell x y nets kind body} {
+proc mos_terminals {cell x y nets kind body gate} {
     global cells
     set info $cells($cell)
     set sd [dict get $info sd]
@@ -431,14 +437,19 @@ proc mos_terminals {cell x y nets kind body} {
                 [expr {$x + [lindex $right 2] + 6}] [expr {$y + 20}]
         }
     }
-    set yg [expr {[lindex $pad 1] - 6 + 36}]
+    set yt [expr {[lindex $pad 1] - 6 + 36}]
+    set yb [expr {[lindex [dict get $info bottom] 3] + 6 - 36}]
+    if {$gate eq "bottom"} {
+        lassign [list $yb $yt] yg yspare
+    } else {
+        lassign [list $yt $yb] yg yspare
+    }
     via1 $x [expr {$y + $yg}]
     if {$n == 2} {
-        # the lone bottom gate contact is under metal1's minimum area at short l
-        set yb [expr {[lindex [dict get $info bottom] 3] + 6 - 36}]
-        square metal1 $x [expr {$y + $yb}] 36
+        # the unused gate contact is under metal1's minimum area at short l
+        square metal1 $x [expr {$y + $yspare}] 36
     }
-    lappend out [list top [dict get $nets g] $x [expr {$y + $yg}]]
+    lappend out [list $gate [dict get $nets g] $x [expr {$y + $yg}]]
 
     # a source on the body net is tied to the guard ring in local interconnect
     if {[dict get $nets s] eq $body} {
@@ -538,13 +549,17 @@ snap internal
 load kembias_core
 set drawing 1
 
-set rows {}
-
+# the pmos gates leave below their rows, away from the drains: vpf and vpcf
+# are held to vdd by cf and cpc, and any wiring to other nets lets supply ripple in
 set mirror_cell [unit pmos_mirror_unit $pmos_device [concat $mirror_unit nf 1]]
-foreach row [array_rows $mirror_cell $mirror_array $mirror_columns vdd] { lappend rows $row }
+set mirror_rows [lmap row [array_rows $mirror_cell $mirror_array $mirror_columns vdd] {
+    dict set row gate bottom
+}]
 
 set cascode_cell [unit pmos_cascode_unit $pmos_device [concat $cascode_unit nf 1]]
-foreach row [array_rows $cascode_cell $cascode_array $cascode_columns vdd] { lappend rows $row }
+set cascode_rows [lmap row [array_rows $cascode_cell $cascode_array $cascode_columns vdd] {
+    dict set row gate bottom
+}]
 
 set entries {}
 foreach {name count device w l s g d} $pmos_devices {
@@ -553,10 +568,10 @@ foreach {name count device w l s g d} $pmos_devices {
         lappend entries [list $cell [dict create s $s g $g d $d]]
     }
 }
-lappend rows [spaced_row $entries vdd]
+set pmos_rows [list [spaced_row $entries vdd]]
 
 set string_cell [unit pair_string $string_device [concat $string_unit nf $string_fingers]]
-foreach row [array_rows $string_cell $pair_array $string_columns vss] { lappend rows $row }
+set string_rows [array_rows $string_cell $pair_array $string_columns vss]
 
 set entries {}
 foreach {name count device w l s g d} $nmos_devices {
@@ -565,11 +580,11 @@ foreach {name count device w l s g d} $nmos_devices {
         lappend entries [list $cell [dict create s $s g $g d $d]]
     }
 }
-lappend rows [spaced_row $entries vss]
+set nmos_rows [list [spaced_row $entries vss]]
 
 set follower_cell [unit follower_unit $follower_device [concat $follower_unit nf 1]]
 # abutted native units leave their tip implants 0.66 um apart, under hvntm.2
-foreach row [array_rows $follower_cell $follower_array $follower_columns vss 0] { lappend rows $row }
+set follower_rows [array_rows $follower_cell $follower_array $follower_columns vss 0]
 
 set entries {}
 foreach {name width length segments a b} $resistors {
@@ -579,7 +594,17 @@ set entries [concat $entries [interdigitated_block $shift_pair]]
 lassign $riso width length a b
 set cell [unit riso_unit sky130_fd_pr__res_generic_po [list w $width l $length]]
 lappend entries [list $cell [dict create top $a bottom $b]]
-lappend rows [spaced_row $entries vss]
+set resistor_rows [list [spaced_row $entries vss]]
+
+set entries [straight_block {*}$cascode_filter_resistor]
+lassign $cascode_filter_capacitor name side top bottom
+set cell [unit mim_${side}_1 sky130_fd_pr__cap_mim_m3_1 [list w $side l $side nx 1 ny 1 wmax $side lmax $side]]
+lappend entries [list $cell [dict create top $top bottom $bottom]]
+set filter_rows [list [spaced_row $entries vss]]
+
+# from the capacitors up: the buffer's nets stay short, the reference sits furthest away
+set rows [concat $resistor_rows $nmos_rows $follower_rows $filter_rows $cascode_rows $mirror_rows \
+    $pmos_rows $string_rows]
 
 set entries {}
 foreach {name count side top bottom} $capacitors {
@@ -596,20 +621,6 @@ set mim_row [spaced_row $entries vss]
 
 # terminals of every row, found without drawing
 
-proc row_terminals {row x0 y0} {
-    global cells
-    set out {}
-    foreach u [dict get $row units] {
-        lassign $u cell x y nets kind
-        if {[dict get $cells($cell) sd] ne ""} {
-            set out [concat $out [mos_terminals $cell [expr {$x0 + $x}] [expr {$y0 + $y}] $nets $kind [dict get $row body]]]
-        } else {
-            set out [concat $out [resistor_terminals $cell [expr {$x0 + $x}] [expr {$y0 + $y}] $nets]]
-        }
-    }
-    return $out
-}
-
 proc row_extent {row} {
     set boxes {}
     foreach u [dict get $row units] {
@@ -621,26 +632,53 @@ proc row_extent {row} {
 }
 
 # the capacitor plates leave at the foot of each column in metal4
+proc plate_terminals {cell x y nets} {
+    global cells mim_stub
+    set plates [dict get $cells($cell) m4]
+    set edge [lindex [lsort -integer -index 2 $plates] end 2]
+    set left ""
+    set right ""
+    foreach r $plates {
+        lassign $r a b c d
+        if {$c == $edge} {
+            if {$right eq "" || $b < [lindex $right 1]} { set right $r }
+        } elseif {$c < $edge - 200} {
+            if {$left eq "" || $b < [lindex $left 1]} { set left $r }
+        }
+    }
+    set out {}
+    foreach r [list $left $right] net [list [dict get $nets top] [dict get $nets bottom]] {
+        lassign $r a b c d
+        set xs [expr {$x + ($a + $c) / 2}]
+        set ys [expr {$y + $b}]
+        set mim_stub($xs,$ys) 1
+        lappend out [list bottom $net $xs $ys]
+    }
+    return $out
+}
+
 proc mim_terminals {row x0 y0} {
-    global cells
     set out {}
     foreach u [dict get $row units] {
         lassign $u cell x y nets
-        set plates [dict get $cells($cell) m4]
-        set edge [lindex [lsort -integer -index 2 $plates] end 2]
-        set left ""
-        set right ""
-        foreach r $plates {
-            lassign $r a b c d
-            if {$c == $edge} {
-                if {$right eq "" || $b < [lindex $right 1]} { set right $r }
-            } elseif {$c < $edge - 200} {
-                if {$left eq "" || $b < [lindex $left 1]} { set left $r }
-            }
-        }
-        foreach r [list $left $right] net [list [dict get $nets top] [dict get $nets bottom]] {
-            lassign $r a b c d
-            lappend out [list bottom $net [expr {$x0 + $x + ($a + $c) / 2}] [expr {$y0 + $y + $b}]]
+        set out [concat $out [plate_terminals $cell [expr {$x0 + $x}] [expr {$y0 + $y}] $nets]]
+    }
+    return $out
+}
+
+proc row_terminals {row x0 y0} {
+    global cells
+    set out {}
+    foreach u [dict get $row units] {
+        lassign $u cell x y nets kind
+        if {[dict get $cells($cell) m4] ne ""} {
+            set out [concat $out [plate_terminals $cell [expr {$x0 + $x}] [expr {$y0 + $y}] $nets]]
+        } elseif {[dict get $cells($cell) sd] ne ""} {
+            set gate [expr {[dict exists $row gate] ? [dict get $row gate] : "top"}]
+            set out [concat $out [mos_terminals $cell [expr {$x0 + $x}] [expr {$y0 + $y}] $nets $kind \
+                [dict get $row body] $gate]]
+        } else {
+            set out [concat $out [resistor_terminals $cell [expr {$x0 + $x}] [expr {$y0 + $y}] $nets]]
         }
     }
     return $out
@@ -650,14 +688,19 @@ set drawing 0
 set width 0
 set seen [dict create]
 foreach net $ports { dict set seen $net {port} }
+foreach row $rows {
+    set width [expr {max($width, [lindex [row_extent $row] 2])}]
+}
+
+# rows stand against the spines, so their tracks stay short
 set index 0
 foreach row $rows {
-    set terminals($index) [row_terminals $row 0 0]
+    set row_x($index) [expr {$width - [lindex [row_extent $row] 2]}]
+    set terminals($index) [row_terminals $row $row_x($index) 0]
     foreach t $terminals($index) {
         lassign $t side net
         dict lappend seen $net $index$side
     }
-    set width [expr {max($width, [lindex [row_extent $row] 2])}]
     incr index
 }
 set mim_terminals [mim_terminals $mim_row 0 0]
@@ -718,7 +761,7 @@ proc channel_height {count} {
 
 # draw one channel whose first track sits at y0
 proc draw_channel {terminals tracks y0} {
-    global spine track_pitch track_width spine_span
+    global spine track_pitch track_width spine_span mim_stub
     dict for {net track} $tracks {
         lassign $track k a b
         set y [expr {$y0 + $k * [i $track_pitch]}]
@@ -731,7 +774,7 @@ proc draw_channel {terminals tracks y0} {
         foreach t $terminals {
             lassign $t side name x yt
             if {$name ne $net} { continue }
-            if {[info exists ::mim_stub($x,$yt)]} {
+            if {[info exists mim_stub($x,$yt)]} {
                 rect metal4 [expr {$x - 50}] $y [expr {$x + 50}] $yt
                 via3 $x $y
             } else {
@@ -767,9 +810,9 @@ foreach row $rows {
     foreach u [dict get $row units] {
         lassign $u cell x uy
         box values 0 0 0 0
-        getcell $cell child 0 0 parent $x [expr {$y0 + $uy}]
+        getcell $cell child 0 0 parent [expr {$row_x($index) + $x}] [expr {$y0 + $uy}]
     }
-    set placed [row_terminals $row 0 $y0]
+    set placed [row_terminals $row $row_x($index) $y0]
     set y [expr {$y0 + $ry2 + [i $margin]}]
     set up {}
     set down {}
@@ -796,7 +839,6 @@ foreach u [dict get $mim_row units] {
     getcell $cell child 0 0 parent [expr {$mim_x0 + $x}] [expr {$mim_y0 + $uy}]
 }
 set placed [mim_terminals $mim_row $mim_x0 $mim_y0]
-foreach t $placed { set mim_stub([lindex $t 2],[lindex $t 3]) 1 }
 draw_channel $placed [lindex $band 1] [i $margin]
 
 # spines and port labels

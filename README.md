@@ -34,7 +34,7 @@ The bias is active and low-impedance. A replica of the LNA device, three of its 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/kembias.toml` on the schematic netlists (kembias_core, kembias_mirror and kembias_pd as written, with estimated wire capacitances). Nothing is drawn or extracted yet, and no figure comes from a model. The slow corner is ss, 1.62 V, 0 C with resistors and capacitors high, and the fast corner is ff, 1.98 V, 85 C with both low.
+Every figure below comes from `signoff run signoff/kembias.toml` on the schematic netlists, run before the core was drawn (kembias_core, kembias_mirror and kembias_pd as written, with estimated wire capacitances). No figure comes from a model. kembias_core is now drawn, and signoff/kembias.toml simulates its extraction, so the table is due to be run again. The slow corner is ss, 1.62 V, 0 C with resistors and capacitors high, and the fast corner is ff, 1.98 V, 85 C with both low.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -60,7 +60,7 @@ The list of what is not met or not built yet is signoff/pending, which CI prints
 
 ## Use
 
-The project needs the `signoff` command, which judges every row of the specification over the corners and mismatch and prints SIGNOFF PASS, OPEN or FAIL as its last line, together with ngspice and the SKY130 PDK under $PDK_ROOT. Only SIGNOFF PASS is signed off.
+The project needs the `signoff` command, which judges every row of the specification over the corners and mismatch and prints SIGNOFF PASS, OPEN or FAIL as its last line, together with ngspice, Magic and the SKY130 PDK under $PDK_ROOT (and KLayout's Python module for the layout picture). Only SIGNOFF PASS is signed off.
 
 Set up and run the whole chain at the typical corner, one testbench after another:
 
@@ -72,12 +72,15 @@ Run the tests and the sign-off of every configuration in signoff/, then print si
 
 `make sim BENCH=ripple CORNER=slow` runs one testbench at one corner while designing.
 
+`make layout` draws kembias_core with Magic into build/layout/ (kembias_core.mag and kembias_core.gds), which every sign-off run and testbench of the core needs. `make picture` renders doc/kembias_core_layout.png from that GDS.
+
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | circuit/ | one SPICE subcircuit a block: kembias_ref, kembias_mirror, kembias_buffer, kembias_pd, kembias_core, kembias |
 | bench/ | ngspice testbenches, the LNA fixture (bench/lna.spice), the shared chain netlist and measure.py, which computes the figures that need the raw files |
+| layout/ | kembias_core.tcl, the Magic script that draws the core from the kit's device generators, and picture.py, which renders the layout picture in doc/ |
 | signoff/ | the sign-off configuration, the locked limits (copied unchanged from the lock) and the pending list |
 | tests/ | pytest tests of measure.py, with their inputs in tests/cases |
 | doc/ | design review table and design notes |
