@@ -92,3 +92,99 @@ Input match of the LNA fixture
 ------------------------------
 
 The 40-finger M1 has only about 145 fF of gate capacitance, and the 22 nH choke resonates with it near 2.8 GHz. A match without added capacitance needs Ls near 0.3 nH and Lg of 25 to 37 nH, and the choke's loss then sits in a high-Q gate network. The fixture adds 0.6 pF from gate to source, which brings Ls to 1.1 nH and Lg to 5.2 nH and keeps the choke's share of the noise figure near 0.08 dB.
+
+Drawn core
+----------
+
+kembias_core is drawn by layout/kembias_core.tcl, which calls the kit's Magic device generators and places and wires the cells they make. ``make layout`` writes build/layout/kembias_core.mag and kembias_core.gds, and ``make picture`` renders doc/kembias_core_layout.png from that GDS. The picture shows drawn geometry only. Every count and unit size is set in the tables at the top of the script, and the arrays are laid out from those counts, so a resize is an edit of the tables.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Arrangement
+   * - xpa, xpb and the output units xprep, xpfb, xpfr, xpvc
+     - 70 units of 16 µm by 4 µm in 5 rows of 14, common centroid, with a ring of dummy units
+   * - Cascodes xca, xcb, xcrep, xcfb, xcfr, xcvc
+     - 49 units of 8 µm by 0.5 µm in 3 rows of 17, common centroid with xcfr at the centre, dummy ring
+   * - Reference pair xa1, xa2, xb1 to xb8 and xnc
+     - 11 strings of 14 fingers (5 µm by 0.15 µm) in one row, b b a b b nc b b a b b, with dummy strings around
+   * - Native followers xfrt, xfrb, xft, xfb
+     - 42 units of 10 µm by 0.9 µm in 3 rows of 14, common centroid, dummy ring
+   * - xpc, xsup and the single NMOS devices
+     - one row each, every device in its own guard ring
+   * - Resistors
+     - straight res_high_po segments with a dummy segment at each end of a block. Rref is one segment of 93.5 µm, Rg 14 of 90 µm, Rpc 6 of 90 µm. The level shifts are interdigitated, six 38.8 µm segments of xrlsr around one 38 µm segment of xrls.
+   * - MIM capacitors
+     - columns of at most 19 units, one capacitor a column, beside the devices. Cpc and Rpc form their own row next to the cascodes.
+
+Each device terminal rises on metal2 to a horizontal metal3 track in a channel beside its row. A net that leaves its channel, and every port, runs on a vertical metal2 spine between the devices and the capacitors, and the ports are labelled on their spines. The capacitor plates leave their columns in metal4 to metal3 tracks below the array. The PMOS gates leave below their rows and the drains above. Tracks are 1.2 µm apart and spines 3 µm apart, wider than the rules need, because wiring on the followers' X nodes and on vpf and vpcf degrades the output follower and the supply rejection (see below).
+
+Guard rings are the generators' own, abutted within an array. A unit whose source is on the body net is tied to its ring in local interconnect. The native units keep separate rings because abutted ones leave their tip implants 0.66 µm apart, under hvntm.2. Segments of the two level-shift resistors keep separate rings too, since rings of unequal length put their contacts out of line (licon.2). The generator limits a MIM to 30 µm a side without an error, so the script raises its limit for the 32 µm xcls.
+
+The schematics lost their estimated wire capacitors, which LVS cannot match. Nothing else in circuit/ was changed for the layout.
+
+Extraction against the schematic
+--------------------------------
+
+LVS merges series segments by length, but the res_high_po model gives every segment its own head resistance and 0.247 µm of extra length. A resistor drawn in n segments therefore simulates n − 1 heads above its single schematic device. Rref is drawn whole for this reason. The extracted xrlsr is about 2.4 % above its schematic value while xrls, in one segment, is exact. With the core extracted, gm at tt is 24.51 mS against 24.56 mS on the schematic (``signoff sim signoff/kembias_core.toml op --corner tt``, with and without ``--schematic``).
+
+The extraction carries far more capacitance than the estimates did. The output follower's X node (ifb) has about 0.22 pF to ground and to other nets besides its share of Cls, sl about 0.11 pF, and sg about 65 fF. Added one at a time to the schematic at tt, 220 fF on ifb raised z_back from 78 to 88 Ω, 120 fF on sl to 85 Ω, and 80 fF on sg to 82 Ω, and 100 fF on ifb alone cut the follower's phase margin from 53 to 47°. vpcf and vpf are held to vdd by Cpc and Cf, so their wiring to any other net lets supply ripple into the cascode and mirror gates. 150 fF from vpcf to vss alone raised the ripple at tt from 0.012 to 0.047 %. Bringing the PMOS gates out below their rows, moving Cpc and Rpc beside the cascodes, and spreading the tracks and spines brought vpcf to about 0.1 pF of wiring to nets other than vdd.
+
+The extracted core's figures are in the table below, from ``signoff run signoff/kembias_core.toml`` (gm) and ``signoff sim signoff/kembias.toml BENCH --corner CORNER --samples 0`` for the other rows, with kembias_mirror and kembias_pd on their schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - slow
+     - fast
+     - cold_fast
+     - hot_slow
+     - Status
+   * - gm (mS)
+     - 19.125 to 30.625
+     - 24.51
+     - 21.73
+     - 28.34
+     - 29.48
+     - 21.44
+     - met
+   * - z_back (Ω)
+     - at most 100
+     - 103.3
+     - 134.6
+     - 80.7
+     - 81.0
+     - 139.5
+     - missed at tt, slow and hot_slow
+   * - stability_fvf (deg)
+     - at least 45
+     - 40.8
+     - 42.4
+     - 40.4
+     - 39.1
+     - 44.1
+     - missed at every corner
+   * - stability_replica (deg)
+     - at least 45
+     - 89.4
+     - 89.4
+     - 90.0
+     - 89.6
+     - 89.4
+     - met
+   * - ripple (%)
+     - under 0.1
+     - 0.044
+     - 0.090
+     - 0.0053
+     - 0.010
+     - 0.106
+     - missed at hot_slow
+
+At tt alone, nf_added is 1.4e-5 dB, drain_noise 0.020 %, settle_ramp 25.2 µs, settle_pd 19.7 µs, startup 24.51 mS and the current 241.3 µA, all inside their limits. The output follower and the supply rejection need more margin against wiring than the first cut's schematic had. The misses above are open against the circuit, not the layout's checks, which pass.
+
+Run times on this machine, with two cores: ``make layout`` 3 s, ``signoff extract signoff/kembias_core.toml kembias_core`` 27 s, and ``signoff run signoff/kembias_core.toml -j 2`` about 2 to 3 minutes, of which DRC (KLayout and Magic) takes 80 to 120 s, LVS 25 to 35 s, extraction 22 to 34 s, the op testbench at five corners about 90 s and the layout fault about 25 s.
