@@ -1,5 +1,4 @@
-# kembias_core, drawn from the kit's device generators
-# run by make layout in build/layout; every size and count is in the tables below
+# run by make layout from build/layout; sizes and counts are set in the tables below
 
 # pmos mirror and output array
 set pmos_device sky130_fd_pr__pfet_01v8_lvt
