@@ -57,16 +57,4 @@ xcvc vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=3 m=3
 * while vcas lags at power-up and release, the replica current that the cut-off
 * replica cascode cannot take lifts vcas instead of railing ird onto vbias
 xdump ird ird vcas vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1
-
-* wire estimates
-cw_nrd nrd vss 10f
-cw_ng ng vss 20f
-cw_nout nout vss 30f
-cw_nvd nvd vss 3f
-cw_fg fg vss 5f
-cw_sg sg vss 5f
-cw_sl sl vss 5f
-cw_slr slr vss 5f
-cw_nf nf vss 10f
-cw_nfr nfr vss 5f
 .ends kembias_buffer
