@@ -36,7 +36,7 @@ xb7 vp vn ns vss kembias_string
 xb8 vp vn ns vss kembias_string
 
 * rref sets m1's gm, which scales as 1/r
-xrref ns vss vss sky130_fd_pr__res_high_po w=2.85 l=94 mult=1 m=1
+xrref ns vss vss sky130_fd_pr__res_high_po w=2.85 l=93.6 mult=1 m=1
 
 * pmos mirror, 1:1, lvt for headroom at 1.62 v
 * unit is 16 um x 4 um at 3.4 ua, and two units a branch give 128 um^2 a side

@@ -7,10 +7,10 @@ set mirror_columns 14
 set mirror_array {
     xpa   2  vdd vp  pa
     xpb   2  vdd vp  pb
-    xprep 36 vdd vpf prep
+    xprep 48 vdd vpf prep
     xpfb  24 vdd vpf pfb
     xpfr  4  vdd vpf pfr
-    xpvc  2  vdd vpf pvc
+    xpvc  2  vdd vpf ivc
 }
 
 # cascodes of the mirror and output array
@@ -19,10 +19,9 @@ set cascode_columns 17
 set cascode_array {
     xca   2  pa   vpc  vn
     xcb   2  pb   vpc  vp
-    xcrep 36 prep vpcf ird
-    xcfb  6  pfb  vpcf ifb
-    xcfr  1  pfr  vpcf ifr
-    xcvc  2  pvc  vpcf ivc
+    xcrep 48 prep vpcf ird
+    xcfb  24 pfb  vpcf ifb
+    xcfr  4  pfr  vpcf ifr
 }
 
 # reference pair, each unit a string of the lna device's fingers in series
@@ -34,6 +33,7 @@ set pair_array {
     xa  2 vss vn vn
     xb  8 ns  vn vp
     xnc 1 vss vn vpc
+    xsense 1 vss vn vsu
 }
 
 # native followers
@@ -50,25 +50,25 @@ set follower_array {
 # single devices: name, count, device, w, l, source, gate, drain
 # placed in this order, the last nearest the spines
 set nmos_devices {
-    xsdn  1 sky130_fd_pr__nfet_01v8 0.42 4    vss vn   vsu
     xsinj 1 sky130_fd_pr__nfet_01v8 4    0.5  vn  vsu  vp
     xdvc  2 sky130_fd_pr__nfet_01v8 4    4    vss nvd  nvd
-    xrc   3 sky130_fd_pr__nfet_01v8 5    0.15 nrd vcas ird
-    xrep  3 sky130_fd_pr__nfet_01v8 5    0.15 vss ng   nrd
+    xdump 1 sky130_fd_pr__nfet_01v8_lvt 4 0.5 vcas ird ird
+    xrc   4 sky130_fd_pr__nfet_01v8 5    0.15 nrd vcas ird
+    xrep  4 sky130_fd_pr__nfet_01v8 5    0.15 vss ng   nrd
     xsr   1 sky130_fd_pr__nfet_01v8 2    0.15 vss slr  ng
     xnlsr 1 sky130_fd_pr__nfet_01v8 4    4    vss nvd  slr
     xnls  6 sky130_fd_pr__nfet_01v8 4    4    vss nvd  sl
     xs    6 sky130_fd_pr__nfet_01v8 2    0.15 vss sg   nout
 }
 set pmos_devices {
-    xpc  1 sky130_fd_pr__pfet_01v8_lvt 2    2  vdd vpc vpc
+    xpc  1 sky130_fd_pr__pfet_01v8_lvt 2.5  2  vdd vpc vpc
     xsup 1 sky130_fd_pr__pfet_01v8     0.42 20 vdd vss vsu
 }
 
 # res_high_po in straight segments: name, width, length, segments, ends
 # every segment adds the model's head resistance, so rref, which sets gm, stays whole
 set resistors {
-    xrref 2.85 93.5 1  ns  vss
+    xrref 2.85 93.6 1  ns  vss
     xrg   0.69 1260 14 ird vgf
     xrvf  0.69 210  3  ivc vcas
     xrvc  0.69 128  2  ivc nvd
@@ -82,8 +82,8 @@ set cascode_filter_capacitor {xcpc 30 vpcf vdd}
 
 # level shifts of the two followers, interdigitated
 set shift_pair {
-    xrlsr 0.69 233 6 ifr slr
-    xrls  0.69 38  1 ifb sl
+    xrlsr 0.69 168 6 ifr slr
+    xrls  0.69 28  1 ifb sl
 }
 
 # riso: width, length, ends
@@ -98,7 +98,7 @@ set capacitors {
     xcvc  3  30 vcas  vss
     xcd   8  30 ird   vss
     xcg   22 30 vgf   vss
-    xcdec 45 30 vbias vss
+    xcdec 66 30 vbias vss
 }
 
 set ports {vdd vss vp vpc vn vsu vpf ird ifb ifr ivc vgf vbias vcas}
