@@ -142,6 +142,35 @@ Follower at a quarter of its current
 
 Just after release the output follower runs at about a quarter of its current. The stability_release testbench draws three quarters of the follower's own current, measured at each corner, off its X node. With 81 pF of Cdec the margin was 44.4° at cold_fast. With 119 pF it is at least 54°.
 
+Output follower against the extracted X node
+--------------------------------------------
+
+The first extraction of the drawn core put about 0.4 pF of wiring on the output follower's X node and 0.2 pF on its level-shift node, which are one node at high frequency through Cls. The follower's output is inductive, with an inductance near C_X/(gm_f·gm_s) of the follower and the shunt device, so that capacitance raised the impedance seen from the gate at 10 MHz to 116 Ω at tt and 145 Ω at hot_slow, and cut the follower's phase margin to 44° at cold_fast. With an estimate of what a compact layout leaves (150 fF on ifb, 80 fF on sl, 30 fF on sg, 60 fF each on nf and nout) added to the schematic, these were tried at hot_slow:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - z10meg (Ω)
+     - pm_fvf (deg)
+   * - none (61 µA in the follower, 119 pF)
+     - 122
+     - 49
+   * - sinks halved, so 72 µA reaches the follower
+     - 104
+     - 51
+   * - and the composite's top section halved
+     - 105
+     - 60
+   * - and the replica at three fingers, its 41 µA given to the follower (114 µA)
+     - 85
+     - 64
+   * - the replica kept at four fingers, 86 µA in the follower, Cdec 155 pF
+     - 91
+     - 68
+
+The replica stays at four fingers, because its three-finger form raised σ(gm) from 4.0 to 4.4 %. The output follower branch has 28 units with a sink of 3, the replica follower 4 units with a sink of 3/7 of a unit (7:1), the composites' top sections are as wide as their bottom sections, the shunt device has 7 fingers, and Cdec is 155 pF. The vcas branch runs at one unit to pay for it, and the own current is 288 µA at tt.
+
 Drawn core
 ----------
 
