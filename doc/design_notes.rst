@@ -147,40 +147,86 @@ Drawn core
 
 kembias_core is drawn by layout/kembias_core.tcl, which calls the kit's Magic device generators and places and wires the cells they make. ``make layout`` writes build/layout/kembias_core.mag and kembias_core.gds, and ``make picture`` renders doc/kembias_core_layout.png from that GDS. The picture shows drawn geometry only. Every count and unit size is set in the tables at the top of the script, and the arrays are laid out from those counts, so a resize is an edit of the tables.
 
+The devices stand in rows beside a bundle of vertical spines, with the MIM capacitor columns to the right of the spines. From the bottom, the rows are the long resistors, the single NMOS devices of the reference and the replica, the followers' shunt row, the level-shift row, the native followers, the follower cascodes, Rpc with Cpc, the cascode array, the mirror array, xpc with xsup, and the reference pair. The four rows from the shunt row to the follower cascodes hold the followers and every device on their X, level-shift and shunt-gate nodes, so those nodes reach no other row.
+
 .. list-table::
    :header-rows: 1
 
    * - Devices
      - Arrangement
    * - xpa, xpb and the output units xprep, xpfb, xpfr, xpvc
-     - 70 units of 16 µm by 4 µm in 5 rows of 14, common centroid, with a ring of dummy units
-   * - Cascodes xca, xcb, xcrep, xcfb, xcfr, xcvc
-     - 49 units of 8 µm by 0.5 µm in 3 rows of 17, common centroid with xcfr at the centre, dummy ring
-   * - Reference pair xa1, xa2, xb1 to xb8 and xnc
-     - 11 strings of 14 fingers (5 µm by 0.15 µm) in one row, b b a b b nc b b a b b, with dummy strings around
+     - 82 units of 16 µm by 4 µm in 6 rows of 14, common centroid, with a ring of dummy units
+   * - Cascodes xca, xcb, xcrep
+     - 52 units of 8 µm by 0.5 µm in 3 rows of 18, common centroid, dummy ring
+   * - Follower cascodes xcfb, xcfr
+     - one row of 14 units over the followers, each two 8 µm by 0.5 µm fingers on a shared drain, 12 units of xcfb and then 2 of xcfr, with a dummy at each end. They are not matched.
    * - Native followers xfrt, xfrb, xft, xfb
-     - 42 units of 10 µm by 0.9 µm in 3 rows of 14, common centroid, dummy ring
-   * - xpc, xsup and the single NMOS devices
+     - one row of 21 units, each two 10 µm by 0.9 µm fingers on a shared drain, mirrored about the xfrb unit at its centre (common centroid), with a dummy at each end and a dummy row above and below
+   * - Reference pair xa1, xa2, xb1 to xb8, xnc and xsense
+     - 12 strings of 14 fingers (5 µm by 0.15 µm) in 2 rows of 11, common centroid, with dummy strings around
+   * - Shunt row
+     - xrgr, xnlsr, xsr, xnls as one unit of six 4 µm by 4 µm fingers, xrgs, the six units of xs and Riso, from left to right
+   * - Level-shift row
+     - Clsr, the level-shift resistors and Cls, from left to right
+   * - xpc, xsup and the other single NMOS devices
      - one row each, every device in its own guard ring
    * - Resistors
-     - straight res_high_po segments with a dummy segment at each end of a block. Rref is one segment of 93.5 µm, Rg 14 of 90 µm, Rpc 6 of 90 µm. The level shifts are interdigitated, six 38.8 µm segments of xrlsr around one 38 µm segment of xrls.
+     - straight res_high_po segments with a dummy segment at each end of a block. Rref is one segment of 93.6 µm, Rg 14 of 90 µm, Rvf 3 of 70 µm, Rvc 2 of 64 µm and Rpc 6 of 90 µm. The level shifts are interdigitated, six 28 µm segments of xrlsr around one 28 µm segment of xrls. The gate stoppers xrgr and xrgs are single segments without dummies.
    * - MIM capacitors
-     - columns of at most 19 units, one capacitor a column, beside the devices. Cpc and Rpc form their own row next to the cascodes.
+     - Cdec, Cvc, Cd and Cg in columns of at most 19 units, one capacitor a column. Cpc forms a row with Rpc next to the cascodes, and Cls and Clsr sit in the level-shift row.
 
-Each device terminal rises on metal2 to a horizontal metal3 track in a channel beside its row. A net that leaves its channel, and every port, runs on a vertical metal2 spine between the devices and the capacitors, and the ports are labelled on their spines. The capacitor plates leave their columns in metal4 to metal3 tracks below the array. The PMOS gates leave below their rows and the drains above. Tracks are 1.2 µm apart and spines 3 µm apart, wider than the rules need, because wiring on the followers' X nodes and on vpf and vpcf degrades the output follower and the supply rejection (see below).
+Each device terminal rises on metal2 to a horizontal metal3 track in a channel beside its row. A net that leaves its channel, and every port, runs on a vertical metal2 spine, and the ports are labelled on their spines. The plates of the capacitor columns leave in metal4 to metal3 tracks below the columns. Tracks are 1.2 µm apart and spines 3 µm apart.
 
-Guard rings are the generators' own, abutted within an array. A unit whose source is on the body net is tied to its ring in local interconnect. The native units keep separate rings because abutted ones leave their tip implants 0.66 µm apart, under hvntm.2. Segments of the two level-shift resistors keep separate rings too, since rings of unequal length put their contacts out of line (licon.2). The generator limits a MIM to 30 µm a side without an error, so the script raises its limit for the 32 µm xcls.
+The followers' high-impedance nodes are kept short and away from other nets. Their spines (ifb, sl, sg, nout, nf, ifr, slr, fg, nfr and ng, the script's quiet_nets) stand nearest the rows and 6 µm from the next spine, and their tracks are the ones nearest the devices they serve. ifb, sl and sg keep an empty track beside them. The follower drains leave above their row and the gates and sources below, so vgf runs in other channels than the X node. The follower cascodes face their drains down onto the followers, with their sources and gates above. In the level-shift row the top plate of Cls leaves at its upper edge and its bottom plate at its foot, as the two ends of xrls do, so ifb stays above the row and sl below it. sg never leaves the shunt row's channel. The mirror units xpfb and xpfr stay in the common-centroid array, and their drains pfb and pfr, the low-impedance cascode sources, run the distance to the cascode row.
+
+The follower and follower cascode units put one drain between two fingers, which halves the drain junction on ifb and ifr against the schematic's separate fingers, and xnls shares its drains on sl in the same way. The extracted devices keep the schematic's widths, lengths and counts. Only their drain areas and perimeters differ.
+
+Guard rings are the generators' own, abutted within the PMOS arrays and the follower cascode row. A unit whose source is on the body net is tied to its ring in local interconnect. A dummy NMOS unit other than a dummy string is shorted in metal1 and tied to its ring in place, and the substrate joins it to vss, so it takes no track. PMOS dummies keep their tracks to vdd, because nothing else ties the n-well of the cascode rows. The gate contacts of a unit of parallel fingers are joined in metal1 on both sides. The native units keep separate rings because abutted ones leave their tip implants 0.66 µm apart, under hvntm.2. Segments of the two level-shift resistors keep separate rings too, since rings of unequal length put their contacts out of line (licon.2). The generator limits a MIM to 30 µm a side without an error, so the script raises its limit for the 32 µm Cls.
 
 The schematics lost their estimated wire capacitors, which LVS cannot match. Nothing else in circuit/ was changed for the layout.
 
 Extraction against the schematic
 --------------------------------
 
-LVS merges series segments by length, but the res_high_po model gives every segment its own head resistance and 0.247 µm of extra length. A resistor drawn in n segments therefore simulates n − 1 heads above its single schematic device. Rref is drawn whole for this reason. The extracted xrlsr is about 2.4 % above its schematic value while xrls, in one segment, is exact. With the core extracted, gm at tt is 24.51 mS against 24.56 mS on the schematic (``signoff sim signoff/kembias_core.toml op --corner tt``, with and without ``--schematic``).
+LVS merges series segments by length, but the res_high_po model gives every segment its own head resistance and 0.247 µm of extra length. A resistor drawn in n segments therefore simulates n − 1 heads above its single schematic device. Rref is drawn whole for this reason. The extracted xrlsr is about 2.4 % above its schematic value while xrls, in one segment, is exact. With the core extracted, gm at tt is 24.56 mS against 24.63 mS on the schematic (``signoff sim signoff/kembias_core.toml op --corner tt``, with and without ``--schematic``).
 
-The extraction carries far more capacitance than the estimates did. The output follower's X node (ifb) has about 0.22 pF to ground and to other nets besides its share of Cls, sl about 0.11 pF, and sg about 65 fF. Added one at a time to the schematic at tt, 220 fF on ifb raised z_back from 78 to 88 Ω, 120 fF on sl to 85 Ω, and 80 fF on sg to 82 Ω, and 100 fF on ifb alone cut the follower's phase margin from 53 to 47°. vpcf and vpf are held to vdd by Cpc and Cf, so their wiring to any other net lets supply ripple into the cascode and mirror gates. 150 fF from vpcf to vss alone raised the ripple at tt from 0.012 to 0.047 %. Bringing the PMOS gates out below their rows, moving Cpc and Rpc beside the cascodes, and spreading the tracks and spines brought vpcf to about 0.1 pF of wiring to nets other than vdd.
+The output follower's X node (ifb), its level-shift node sl and the shunt gate sg are one node at the follower's crossover, through Cls, so their capacitances to other nets add. The table gives the wiring capacitance of the followers' nodes, the sum of the Cw elements on each net in the netlist that ``signoff extract signoff/kembias_core.toml kembias_core`` writes. The earlier drawing is the one before the follower cluster, with the follower cascodes spread through the cascode array and single-finger follower units.
 
-The extracted core's figures are in the table below, from ``signoff run signoff/kembias_core.toml`` (gm) and ``signoff sim signoff/kembias.toml BENCH --corner CORNER --samples 0`` for the other rows, with kembias_mirror and kembias_pd on their schematics.
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Earlier drawing (fF)
+     - This drawing (fF)
+   * - ifb
+     - 395
+     - 183
+   * - xbuf_sl
+     - 204
+     - 130
+   * - sg
+     - 67
+     - 8
+   * - xbuf_nf
+     - 150
+     - 113
+   * - xbuf_nout
+     - 145
+     - 72
+   * - ifr
+     - 161
+     - 76
+   * - fg
+     - 96
+     - 49
+
+Of ifb's 183 fF, 90 fF is to sl, mostly between the plates of Cls inside its own cell and in parallel with Cls, so it does not load the loop. What does load it is the wiring from ifb, sl and sg to other nets, about 140 fF, against about 470 fF on the earlier drawing. Extracted alone in Magic, the device cells carry about 86 fF of those 140 fF. 58 fF of it is on ifb, most of it in the drain columns of the follower and cascode units, and 20 fF is the bottom plate of Cls to the substrate on sl. These stay under any placement.
+
+The sensitivity was measured at the slow corner with ngspice on the zback deck that ``signoff sim`` writes, with capacitors added to the extracted netlist or its wiring capacitors removed. 50 fF added to ifb, sl or sg raised z_back from 99.1 to 103.0, 103.9 and 103.9 Ω, and 50 fF on nf or nout moved it by less than 0.2 Ω. With every wiring capacitor from ifb, sl and sg to other nets removed it read 90.0 Ω, against 95.8 Ω on the schematic, which has separate drains and no wiring (``signoff sim signoff/kembias.toml zback stability stability_release ripple --corner tt,slow,fast,cold_fast,hot_slow --samples 0 --schematic``). The device cells' own 86 fF are worth about 5.6 Ω at this slope, so the slow corners cannot come much under 96 Ω by placement. The routes left on these nodes are worth about 3.5 Ω.
+
+vpcf and vpf are held to vdd by Cpc and Cf, so their wiring to any other net lets supply ripple in. The PMOS gates leave below their rows, away from the drains, and Cpc and Rpc sit between the cascode array and the follower cascodes. vpcf carries 281 fF of wiring, 128 fF of it to vdd, and vpf 533 fF, 302 fF of it to vdd.
+
+The extracted core's figures are in the table below, from ``signoff run signoff/kembias_core.toml`` (gm) and ``signoff sim signoff/kembias.toml zback stability stability_release ripple --corner tt,slow,fast,cold_fast,hot_slow --samples 0`` for the other rows, with kembias_mirror and kembias_pd on their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -195,31 +241,47 @@ The extracted core's figures are in the table below, from ``signoff run signoff/
      - Status
    * - gm (mS)
      - 19.125 to 30.625
-     - 24.51
-     - 21.73
-     - 28.34
-     - 29.48
-     - 21.44
+     - 24.56
+     - 21.75
+     - 28.50
+     - 29.65
+     - 21.49
      - met
    * - z_back (Ω)
      - at most 100
-     - 103.3
-     - 134.6
-     - 80.7
-     - 81.0
-     - 139.5
-     - missed at tt, slow and hot_slow
+     - 85.4
+     - 99.1
+     - 72.0
+     - 72.5
+     - 99.1
+     - met
+   * - z_back_peak (Ω), stretch
+     - at most 100
+     - 93.9
+     - 102.6
+     - 83.8
+     - 85.7
+     - 103.2
+     - missed at slow and hot_slow
    * - stability_fvf (deg)
      - at least 45
-     - 40.8
-     - 42.4
-     - 40.4
-     - 39.1
-     - 44.1
-     - missed at every corner
+     - 58.0
+     - 60.1
+     - 56.7
+     - 55.6
+     - 59.5
+     - met
+   * - stability_fvf_release (deg)
+     - at least 45
+     - 69.8
+     - 79.1
+     - 53.3
+     - 54.6
+     - 73.8
+     - met
    * - stability_replica (deg)
      - at least 45
-     - 89.4
+     - 89.3
      - 89.4
      - 90.0
      - 89.6
@@ -227,13 +289,13 @@ The extracted core's figures are in the table below, from ``signoff run signoff/
      - met
    * - ripple (%)
      - under 0.1
-     - 0.044
-     - 0.090
-     - 0.0053
-     - 0.010
-     - 0.106
-     - missed at hot_slow
+     - 0.0015
+     - 0.027
+     - 0.031
+     - 0.023
+     - 0.019
+     - met
 
-At tt alone, nf_added is 1.4e-5 dB, drain_noise 0.020 %, settle_ramp 25.2 µs, settle_pd 19.7 µs, startup 24.51 mS and the current 241.3 µA, all inside their limits. The output follower and the supply rejection need more margin against wiring than the first cut's schematic had. The misses above are open against the circuit, not the layout's checks, which pass.
+At tt alone (``signoff sim signoff/kembias.toml op noise_rf noise_lf ramp pdrelease slowramp --corner tt --samples 0``), nf_added is 1.1e-5 dB, drain_noise 0.018 %, settle_ramp 31.5 µs, settle_pd 23.7 µs, startup 24.56 mS and the current 287.0 µA, all inside their limits. These benches were not run at the other corners on this drawing, and mismatch was not simulated on it.
 
-Run times on this machine, with two cores: ``make layout`` 3 s, ``signoff extract signoff/kembias_core.toml kembias_core`` 27 s, and ``signoff run signoff/kembias_core.toml -j 2`` about 2 to 3 minutes, of which DRC (KLayout and Magic) takes 80 to 120 s, LVS 25 to 35 s, extraction 22 to 34 s, the op testbench at five corners about 90 s and the layout fault about 25 s.
+Run times on this machine, with two cores: ``make layout`` about 5 s, ``signoff extract signoff/kembias_core.toml kembias_core`` about 33 s, and ``signoff run signoff/kembias_core.toml -j 2`` about 3 minutes, of which DRC (KLayout and Magic) takes about 145 s, LVS 38 s, extraction 34 s, the op testbench at five corners about 100 s and the layout fault 36 s. The four benches of the table above at five corners take about 4.5 minutes.

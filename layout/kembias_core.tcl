@@ -15,13 +15,19 @@ set mirror_array {
 
 # cascodes of the mirror and output array
 set cascode_unit {w 8 l 0.5}
-set cascode_columns 17
+set cascode_columns 18
 set cascode_array {
     xca   2  pa   vpc  vn
     xcb   2  pb   vpc  vp
     xcrep 48 prep vpcf ird
-    xcfb  24 pfb  vpcf ifb
-    xcfr  4  pfr  vpcf ifr
+}
+
+# follower cascodes in one row over the followers, left to right, drains facing down;
+# two fingers share each drain, which halves the junction on the x nodes
+set follower_cascode_unit {w 8 l 0.5 nf 2}
+set follower_cascodes {
+    xcfb 24 pfb vpcf ifb
+    xcfr 4  pfr vpcf ifr
 }
 
 # reference pair, each unit a string of the lna device's fingers in series
@@ -36,10 +42,10 @@ set pair_array {
     xsense 1 vss vn vsu
 }
 
-# native followers
+# native followers, counted in fingers, two to a unit on a shared drain
 set follower_device sky130_fd_pr__nfet_03v3_nvt
-set follower_unit {w 10 l 0.9}
-set follower_columns 14
+set follower_unit {w 10 l 0.9 nf 2}
+set follower_columns 21
 set follower_array {
     xfrt 4  nfr  fg  ifr
     xfrb 2  ng   fg  nfr
@@ -47,8 +53,10 @@ set follower_array {
     xfb  12 nout vgf nf
 }
 
+# devices drawn as units of several fingers, which share their drains
+set shared_fingers {xnls 6}
+
 # single devices: name, count, device, w, l, source, gate, drain
-# placed in this order, the last nearest the spines
 set nmos_devices {
     xsinj 1 sky130_fd_pr__nfet_01v8 4    0.5  vn  vsu  vp
     xdvc  2 sky130_fd_pr__nfet_01v8 4    4    vss nvd  nvd
@@ -73,7 +81,7 @@ set resistors {
     xrvf  0.69 210  3  ivc vcas
     xrvc  0.69 128  2  ivc nvd
     xrgr  2.85 3    1  ird fg
-    xrgs  2.85 3    1  sl  sg
+    xrgs  2.85 3    1  sg  sl
 }
 
 # the cascode gate filter sits beside the cascodes, so vpcf stays short
@@ -83,23 +91,34 @@ set cascode_filter_capacitor {xcpc 30 vpcf vdd}
 # level shifts of the two followers, interdigitated
 set shift_pair {
     xrlsr 0.69 168 6 ifr slr
-    xrls  0.69 28  1 ifb sl
+    xrls  0.69 28  1 sl  ifb
 }
 
-# riso: width, length, ends
-set riso {4 1.7 nout vbias}
+# riso: name, width, length, ends
+set riso {xriso 4 1.7 vbias nout}
 
 # mim capacitors: name, units, side, top plate, bottom plate
-# the level-shift bypasses sit nearest the spines, so the follower x nodes stay light
 set mim_rows 19
 set capacitors {
     xcls  1  32 ifb   sl
     xclsr 1  13 ifr   slr
+    xcdec 66 30 vbias vss
     xcvc  3  30 vcas  vss
     xcd   8  30 ird   vss
     xcg   22 30 vgf   vss
-    xcdec 66 30 vbias vss
 }
+
+# the followers' own rows under the follower array, from the bottom, each listed left to right
+# so that the output follower's nodes sit nearest the spines; shift is the level-shift pair
+set cluster_rows {
+    {xrgr xnlsr xsr xnls xrgs xs xriso}
+    {xclsr shift xcls}
+}
+
+# spines and tracks of the followers' high-impedance nodes stand nearest the rows, in this
+# order; the output follower's x node, level shift and shunt gate keep a free track beside them
+set quiet_nets {ifb sl sg nout nf ifr slr fg nfr ng}
+set isolated_nets {ifb sl sg}
 
 set ports {vdd vss vp vpc vn vsu vpf ird ifb ifr ivc vgf vbias vcas}
 
@@ -108,6 +127,7 @@ set ports {vdd vss vp vpc vn vsu vpf ird ifb ifr ivc vgf vbias vcas}
 set track_pitch 1.2
 set track_width 0.4
 set spine_pitch 3.0
+set quiet_gap 6.0
 set margin 1.2
 set unit_gap 1.5
 
@@ -213,6 +233,9 @@ proc read_cell {name} {
 
     if {[dict exists $layers metal4]} {
         dict set info m4 [dict get $layers metal4]
+    }
+    if {[dict exists $layers metal1]} {
+        dict set info m1 [bounds [dict get $layers metal1]]
     }
     return $info
 }
@@ -390,38 +413,62 @@ proc spaced_row {entries body} {
 
 # terminals of a placed unit: {side net x y}, in the row's coordinates
 
-proc mos_terminals {cell x y nets kind body gate} {
+proc mos_terminals {cell x y nets kind body sides} {
     global cells
     set info $cells($cell)
     set sd [dict get $info sd]
     set left [lindex $sd 0]
     set right [lindex $sd end]
+    set series [dict exists $info series]
+    set gate [dict get $sides g]
     set out {}
     set clear [i 0.6]
 
-    # source and drain, moved out along metal1 where the gate via leaves no room
-    foreach bar [list $left $right] net [list [dict get $nets s] [dict get $nets d]] sign {-1 1} {
+    # an nmos with every terminal on the body is shorted in metal1 and tied to its ring, which
+    # the substrate joins to vss; an n-well has no such path, so pmos dummies keep their tracks
+    set idle [expr {$body eq "vss"}]
+    foreach role {s g d} {
+        if {[dict get $nets $role] ne $body} { set idle 0 }
+    }
+    if {$idle && !$series} {
+        lassign [dict get $info m1] a b c d
+        rect metal1 [expr {$x + $a}] [expr {$y + $b}] [expr {$x + $c}] [expr {$y + $d}]
+        body_tie $info $x $y
+        return {}
+    }
+
+    # source and drain columns alternate from the left; a string uses only its ends
+    set columns [expr {$series ? [list $left $right] : $sd}]
+    set count [llength $columns]
+    set k 0
+    foreach bar $columns {
+        set role [expr {$k % 2 ? "d" : "s"}]
+        set side [dict get $sides $role]
+        set net [dict get $nets $role]
+        incr k
         lassign $bar a b c d
         set xc [expr {($a + $c) / 2}]
         if {$d - $b > [i 0.8]} {
-            set yv [expr {$d - [i 0.23]}]
+            set yv [expr {$side eq "top" ? $d - [i 0.23] : $b + [i 0.23]}]
         } else {
             set yv [expr {($b + $d) / 2}]
         }
+
+        # moved out along metal1 where the gate via leaves no room
         set xv $xc
-        if {$sign * $xc < $clear} { set xv [expr {$sign * $clear}] }
-        if {$xv != $xc} {
+        if {abs($xc) < $clear && ($count == 2 || $side eq $gate)} {
+            if {$xc == 0} { error "$cell: the middle column and the gate leave on one side" }
+            set xv [expr {$xc < 0 ? -$clear : $clear}]
             rect metal1 [expr {$x + $xc}] [expr {$y + $yv - 36}] [expr {$x + $xv}] [expr {$y + $yv + 36}]
         }
         via1 [expr {$x + $xv}] [expr {$y + $yv}]
-        lappend out [list top $net [expr {$x + $xv}] [expr {$y + $yv}]]
+        lappend out [list $side $net [expr {$x + $xv}] [expr {$y + $yv}]]
     }
 
     set pad [dict get $info top]
-    set n [llength $sd]
-    if {$n > 2} {
+    set bottom [dict get $info bottom]
+    if {$series} {
         # a string: strap the gate pads on both sides and join them past the source end
-        set bottom [dict get $info bottom]
         set join2 [expr {([lindex $left 0] + [lindex $left 2]) / 2 - 36 - 30}]
         set join1 [expr {$join2 - 40}]
         rect metal1 [expr {$x + $join1}] [expr {$y + [lindex $pad 1] - 6}] \
@@ -435,30 +482,39 @@ proc mos_terminals {cell x y nets kind body gate} {
             rect metal1 [expr {$x + [lindex $left 0] - 6}] [expr {$y - 20}] \
                 [expr {$x + [lindex $right 2] + 6}] [expr {$y + 20}]
         }
+    } elseif {$count > 2} {
+        # parallel fingers: join their gate contacts on both sides
+        foreach p [list $pad $bottom] {
+            rect metal1 [expr {$x + [lindex $p 0] - 12}] [expr {$y + [lindex $p 1] - 6}] \
+                [expr {$x + [lindex $p 2] + 12}] [expr {$y + [lindex $p 3] + 6}]
+        }
     }
     set yt [expr {[lindex $pad 1] - 6 + 36}]
-    set yb [expr {[lindex [dict get $info bottom] 3] + 6 - 36}]
+    set yb [expr {[lindex $bottom 3] + 6 - 36}]
     if {$gate eq "bottom"} {
         lassign [list $yb $yt] yg yspare
     } else {
         lassign [list $yt $yb] yg yspare
     }
     via1 $x [expr {$y + $yg}]
-    if {$n == 2} {
+    if {$count == 2 && !$series} {
         # the unused gate contact is under metal1's minimum area at short l
         square metal1 $x [expr {$y + $yspare}] 36
     }
     lappend out [list $gate [dict get $nets g] $x [expr {$y + $yg}]]
 
-    # a source on the body net is tied to the guard ring in local interconnect
-    if {[dict get $nets s] eq $body} {
-        set ring [lindex [dict get $info ring] 0]
-        set half [expr {min(20, ([lindex $left 3] - [lindex $left 1]) / 2)}]
-        set yc [expr {([lindex $left 1] + [lindex $left 3]) / 2}]
-        rect locali [expr {$x + [lindex $ring 0]}] [expr {$y + $yc - max($half, 17)}] \
-            [expr {$x + [lindex $left 2]}] [expr {$y + $yc + max($half, 17)}]
-    }
+    if {[dict get $nets s] eq $body} { body_tie $info $x $y }
     return $out
+}
+
+# the leftmost source column joins the guard ring in local interconnect
+proc body_tie {info x y} {
+    set left [lindex [dict get $info sd] 0]
+    set ring [lindex [dict get $info ring] 0]
+    set half [expr {min(20, ([lindex $left 3] - [lindex $left 1]) / 2)}]
+    set yc [expr {([lindex $left 1] + [lindex $left 3]) / 2}]
+    rect locali [expr {$x + [lindex $ring 0]}] [expr {$y + $yc - max($half, 17)}] \
+        [expr {$x + [lindex $left 2]}] [expr {$y + $yc + max($half, 17)}]
 }
 
 proc resistor_terminals {cell x y nets} {
@@ -542,6 +598,58 @@ proc interdigitated_block {table} {
 }
 
 
+proc mim_cell {side units} {
+    set parameters [list w $side l $side nx 1 ny $units wmax $side lmax $side]
+    return [unit mim_${side}_$units sky130_fd_pr__cap_mim_m3_1 $parameters]
+}
+
+proc mos_entries {name count device w l s g d} {
+    global shared_fingers
+    set fingers [expr {[dict exists $shared_fingers $name] ? [dict get $shared_fingers $name] : 1}]
+    if {$count % $fingers} { error "$name: $count fingers do not fill units of $fingers" }
+    set cell [unit ${name}_unit $device [list w $w l $l nf $fingers]]
+    return [lrepeat [expr {$count / $fingers}] [list $cell [dict create s $s g $g d $d]]]
+}
+
+proc riso_entries {} {
+    global riso
+    lassign $riso name width length a b
+    set cell [unit riso_unit sky130_fd_pr__res_generic_po [list w $width l $length]]
+    return [list [list $cell [dict create bottom $a top $b]]]
+}
+
+# a device of the cluster by its name in the tables; its resistors need no dummies
+proc cluster_entries {name} {
+    global nmos_devices resistors capacitors riso shift_pair
+    if {$name eq "shift"} { return [interdigitated_block $shift_pair] }
+    if {$name eq [lindex $riso 0]} { return [riso_entries] }
+    foreach {n count device w l s g d} $nmos_devices {
+        if {$n eq $name} { return [mos_entries $n $count $device $w $l $s $g $d] }
+    }
+    foreach {n width length segments a b} $resistors {
+        if {$n ne $name} { continue }
+        set entries [lrange [straight_block $n $width $length $segments $a $b] 1 end-1]
+        lset entries 0 2 ""
+        return $entries
+    }
+    foreach {n count side top bottom} $capacitors {
+        if {$n eq $name} { return [list [list [mim_cell $side $count] [dict create top $top bottom $bottom]]] }
+    }
+    error "no device $name in the tables"
+}
+
+
+# a table counted in fingers, recounted in units of several fingers
+proc per_unit {table fingers} {
+    set out {}
+    foreach {name count s g d} $table {
+        if {$count % $fingers} { error "$name: $count fingers do not fill units of $fingers" }
+        lappend out $name [expr {$count / $fingers}] $s $g $d
+    }
+    return $out
+}
+
+
 # build every row
 
 snap internal
@@ -570,49 +678,78 @@ foreach {name count device w l s g d} $pmos_devices {
 set pmos_rows [list [spaced_row $entries vdd]]
 
 set string_cell [unit pair_string $string_device [concat $string_unit nf $string_fingers]]
+dict set cells($string_cell) series 1
 set string_rows [array_rows $string_cell $pair_array $string_columns vss]
+
+# the follower cluster
+set cluster [concat {*}$cluster_rows]
+set built {}
+foreach names $cluster_rows {
+    set entries {}
+    foreach name $names {
+        set entries [concat $entries [cluster_entries $name]]
+    }
+    lappend built [dict merge [spaced_row $entries vss] {gate bottom split 1}]
+}
+set cluster_rows $built
 
 set entries {}
 foreach {name count device w l s g d} $nmos_devices {
-    set cell [unit ${name}_unit $device [list w $w l $l nf 1]]
-    for {set k 0} {$k < $count} {incr k} {
-        lappend entries [list $cell [dict create s $s g $g d $d]]
-    }
+    if {$name in $cluster} { continue }
+    set entries [concat $entries [mos_entries $name $count $device $w $l $s $g $d]]
 }
 set nmos_rows [list [spaced_row $entries vss]]
 
-set follower_cell [unit follower_unit $follower_device [concat $follower_unit nf 1]]
+# the follower drains leave above their rows, the gates and sources below
+set follower_cell [unit follower_unit $follower_device $follower_unit]
 # abutted native units leave their tip implants 0.66 um apart, under hvntm.2
-set follower_rows [array_rows $follower_cell $follower_array $follower_columns vss 0]
+set table [per_unit $follower_array [dict get $follower_unit nf]]
+set follower_rows [lmap row [array_rows $follower_cell $table $follower_columns vss 0] {
+    dict merge $row {gate bottom source bottom drain top}
+}]
+
+# dummies at the ends tie the row's well to vdd
+set cell [unit pmos_cascode_pair $pmos_device $follower_cascode_unit]
+set dummy [dict create s vdd g vdd d vdd]
+set entries [list [list $cell $dummy]]
+foreach {name count s g d} [per_unit $follower_cascodes [dict get $follower_cascode_unit nf]] {
+    for {set k 0} {$k < $count} {incr k} {
+        lappend entries [list $cell [dict create s $s g $g d $d] abut]
+    }
+}
+lappend entries [list $cell $dummy abut]
+set row [dict merge [spaced_row $entries vdd] {gate top source top drain bottom}]
+set follower_cascode_rows [list $row]
 
 set entries {}
 foreach {name width length segments a b} $resistors {
+    if {$name in $cluster} { continue }
     set entries [concat $entries [straight_block $name $width $length $segments $a $b]]
 }
-set entries [concat $entries [interdigitated_block $shift_pair]]
-lassign $riso width length a b
-set cell [unit riso_unit sky130_fd_pr__res_generic_po [list w $width l $length]]
-lappend entries [list $cell [dict create top $a bottom $b]]
+if {"shift" ni $cluster} {
+    set entries [concat $entries [interdigitated_block $shift_pair]]
+}
+if {[lindex $riso 0] ni $cluster} {
+    set entries [concat $entries [riso_entries]]
+}
 set resistor_rows [list [spaced_row $entries vss]]
 
 set entries [straight_block {*}$cascode_filter_resistor]
 lassign $cascode_filter_capacitor name side top bottom
-set cell [unit mim_${side}_1 sky130_fd_pr__cap_mim_m3_1 [list w $side l $side nx 1 ny 1 wmax $side lmax $side]]
-lappend entries [list $cell [dict create top $top bottom $bottom]]
+lappend entries [list [mim_cell $side 1] [dict create top $top bottom $bottom]]
 set filter_rows [list [spaced_row $entries vss]]
 
-# from the capacitors up: the buffer's nets stay short, the reference sits furthest away
-set rows [concat $resistor_rows $nmos_rows $follower_rows $filter_rows $cascode_rows $mirror_rows \
-    $pmos_rows $string_rows]
+# from the capacitors up: the followers' nets stay short, the reference sits furthest away
+set rows [concat $resistor_rows $nmos_rows $cluster_rows $follower_rows $follower_cascode_rows \
+    $filter_rows $cascode_rows $mirror_rows $pmos_rows $string_rows]
 
 set entries {}
 foreach {name count side top bottom} $capacitors {
+    if {$name in $cluster} { continue }
     set columns [expr {($count + $mim_rows - 1) / $mim_rows}]
     for {set k 0} {$k < $columns} {incr k} {
         set units [expr {($count * ($k + 1)) / $columns - ($count * $k) / $columns}]
-        set parameters [list w $side l $side nx 1 ny $units wmax $side lmax $side]
-        set cell [unit mim_${side}_$units sky130_fd_pr__cap_mim_m3_1 $parameters]
-        lappend entries [list $cell [dict create top $top bottom $bottom]]
+        lappend entries [list [mim_cell $side $units] [dict create top $top bottom $bottom]]
     }
 }
 set mim_row [spaced_row $entries vss]
@@ -631,7 +768,8 @@ proc row_extent {row} {
 }
 
 # the capacitor plates leave at the foot of each column in metal4
-proc plate_terminals {cell x y nets} {
+# with split set, the top plate leaves at its upper edge instead
+proc plate_terminals {cell x y nets {split 0}} {
     global cells mim_stub
     set plates [dict get $cells($cell) m4]
     set edge [lindex [lsort -integer -index 2 $plates] end 2]
@@ -642,16 +780,17 @@ proc plate_terminals {cell x y nets} {
         if {$c == $edge} {
             if {$right eq "" || $b < [lindex $right 1]} { set right $r }
         } elseif {$c < $edge - 200} {
-            if {$left eq "" || $b < [lindex $left 1]} { set left $r }
+            if {$left eq "" || ($split ? $d > [lindex $left 3] : $b < [lindex $left 1])} { set left $r }
         }
     }
     set out {}
-    foreach r [list $left $right] net [list [dict get $nets top] [dict get $nets bottom]] {
+    foreach r [list $left $right] net [list [dict get $nets top] [dict get $nets bottom]] \
+        side [list [expr {$split ? "top" : "bottom"}] bottom] {
         lassign $r a b c d
         set xs [expr {$x + ($a + $c) / 2}]
-        set ys [expr {$y + $b}]
+        set ys [expr {$y + ($side eq "top" ? $d : $b)}]
         set mim_stub($xs,$ys) 1
-        lappend out [list bottom $net $xs $ys]
+        lappend out [list $side $net $xs $ys]
     }
     return $out
 }
@@ -671,11 +810,15 @@ proc row_terminals {row x0 y0} {
     foreach u [dict get $row units] {
         lassign $u cell x y nets kind
         if {[dict get $cells($cell) m4] ne ""} {
-            set out [concat $out [plate_terminals $cell [expr {$x0 + $x}] [expr {$y0 + $y}] $nets]]
+            set split [expr {[dict exists $row split] && [dict get $row split]}]
+            set out [concat $out [plate_terminals $cell [expr {$x0 + $x}] [expr {$y0 + $y}] $nets $split]]
         } elseif {[dict get $cells($cell) sd] ne ""} {
-            set gate [expr {[dict exists $row gate] ? [dict get $row gate] : "top"}]
+            set sides [dict create g top s top d top]
+            foreach {key role} {gate g source s drain d} {
+                if {[dict exists $row $key]} { dict set sides $role [dict get $row $key] }
+            }
             set out [concat $out [mos_terminals $cell [expr {$x0 + $x}] [expr {$y0 + $y}] $nets $kind \
-                [dict get $row body] $gate]]
+                [dict get $row body] $sides]]
         } else {
             set out [concat $out [resistor_terminals $cell [expr {$x0 + $x}] [expr {$y0 + $y}] $nets]]
         }
@@ -710,18 +853,25 @@ set spines {}
 dict for {net places} $seen {
     if {[llength [lsort -unique $places]] > 1} { lappend spines $net }
 }
-set spine_x0 [expr {$width + [i 4]}]
-set k 0
-foreach net [concat $ports [lsort [lmap n $spines {expr {$n in $ports ? [continue] : $n}}]]] {
+# the quiet nets' spines first, then the ports' and the rest
+set x [expr {$width + [i 2]}]
+foreach net $quiet_nets {
     if {$net ni $spines} { continue }
-    set spine($net) [expr {$spine_x0 + $k * [i $spine_pitch]}]
-    incr k
+    set spine($net) $x
+    set x [expr {$x + [i $spine_pitch]}]
 }
-set mim_x0 [expr {$spine_x0 + $k * [i $spine_pitch] + [i 6]}]
+set x [expr {$x - [i $spine_pitch] + [i $quiet_gap]}]
+foreach net [concat $ports [lsort $spines]] {
+    if {$net ni $spines || [info exists spine($net)]} { continue }
+    set spine($net) $x
+    set x [expr {$x + [i $spine_pitch]}]
+}
+set mim_x0 [expr {$x + [i 6]}]
 
-# left-edge packing of the nets of one channel onto horizontal metal3 tracks
-proc pack {terminals} {
-    global spine track_pitch
+# first-fit packing of the nets of one channel onto horizontal metal3 tracks, the quiet nets
+# first, so that they take the tracks nearest the row their terminals come from
+proc pack {terminals {near low}} {
+    global spine track_pitch quiet_nets isolated_nets
     set spans [dict create]
     foreach t $terminals {
         lassign $t side net x
@@ -741,16 +891,46 @@ proc pack {terminals} {
         }
         lappend list [list $net [expr {$a - [i 0.3]}] [expr {$b + [i 0.3]}]]
     }
-    set ends {}
-    set tracks [dict create]
+    set order {}
+    foreach net $quiet_nets {
+        set k [lsearch -index 0 $list $net]
+        if {$k >= 0} { lappend order [lindex $list $k] }
+    }
     foreach item [lsort -integer -index 1 $list] {
+        if {[lindex $item 0] ni $quiet_nets} { lappend order $item }
+    }
+
+    set gap [i $track_pitch]
+    set used {}
+    set tracks [dict create]
+    foreach item $order {
         lassign $item net a b
         set k 0
-        while {$k < [llength $ends] && [lindex $ends $k] + [i $track_pitch] > $a} { incr k }
-        if {$k == [llength $ends]} { lappend ends $b } else { lset ends $k $b }
+        while {$k < [llength $used]} {
+            set free 1
+            foreach span [lindex $used $k] {
+                lassign $span c d
+                if {$a < $d + $gap && $c < $b + $gap} { set free 0; break }
+            }
+            if {$free} { break }
+            incr k
+        }
+        if {$k == [llength $used]} { lappend used {} }
+        lset used $k [concat [lindex $used $k] [list [list $a $b]]]
         dict set tracks $net [list $k $a $b]
+        if {$net in $isolated_nets} {
+            if {$k + 1 == [llength $used]} { lappend used {} }
+            lset used [expr {$k + 1}] [concat [lindex $used [expr {$k + 1}]] [list [list $a $b]]]
+        }
     }
-    return [list [llength $ends] $tracks]
+    set count [llength $used]
+    if {$near eq "high"} {
+        dict for {net track} $tracks {
+            lset track 0 [expr {$count - 1 - [lindex $track 0]}]
+            dict set tracks $net $track
+        }
+    }
+    return [list $count $tracks]
 }
 
 proc channel_height {count} {
@@ -801,7 +981,7 @@ foreach row $rows {
         if {[lindex $t 0] eq "top"} { lappend top $t } else { lappend bottom $t }
     }
     if {$bottom ne ""} {
-        set packed_bottom [pack $bottom]
+        set packed_bottom [pack $bottom high]
         set bottom_y $y
         set y [expr {$y + [channel_height [lindex $packed_bottom 0]]}]
     }
