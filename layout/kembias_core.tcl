@@ -8,9 +8,9 @@ set mirror_array {
     xpa   2  vdd vp  pa
     xpb   2  vdd vp  pb
     xprep 48 vdd vpf prep
-    xpfb  24 vdd vpf pfb
+    xpfb  28 vdd vpf pfb
     xpfr  4  vdd vpf pfr
-    xpvc  2  vdd vpf ivc
+    xpvc  1  vdd vpf ivc
 }
 
 # cascodes of the mirror and output array
@@ -26,7 +26,7 @@ set cascode_array {
 # two fingers share each drain, which halves the junction on the x nodes
 set follower_cascode_unit {w 8 l 0.5 nf 2}
 set follower_cascodes {
-    xcfb 24 pfb vpcf ifb
+    xcfb 28 pfb vpcf ifb
     xcfr 4  pfr vpcf ifr
 }
 
@@ -45,28 +45,28 @@ set pair_array {
 # native followers, counted in fingers, two to a unit on a shared drain
 set follower_device sky130_fd_pr__nfet_03v3_nvt
 set follower_unit {w 10 l 0.9 nf 2}
-set follower_columns 21
+set follower_columns 19
 set follower_array {
-    xfrt 4  nfr  fg  ifr
+    xfrt 2  nfr  fg  ifr
     xfrb 2  ng   fg  nfr
-    xft  24 nf   vgf ifb
-    xfb  12 nout vgf nf
+    xft  14 nf   vgf ifb
+    xfb  14 nout vgf nf
 }
 
 # devices drawn as units of several fingers, which share their drains
-set shared_fingers {xnls 6}
+set shared_fingers {xnls 3}
 
 # single devices: name, count, device, w, l, source, gate, drain
 set nmos_devices {
     xsinj 1 sky130_fd_pr__nfet_01v8 4    0.5  vn  vsu  vp
-    xdvc  2 sky130_fd_pr__nfet_01v8 4    4    vss nvd  nvd
+    xdvc  1 sky130_fd_pr__nfet_01v8 4    4    vss nvd  nvd
     xdump 1 sky130_fd_pr__nfet_01v8_lvt 4 0.5 vcas ird ird
     xrc   4 sky130_fd_pr__nfet_01v8 5    0.15 nrd vcas ird
     xrep  4 sky130_fd_pr__nfet_01v8 5    0.15 vss ng   nrd
     xsr   1 sky130_fd_pr__nfet_01v8 2    0.15 vss slr  ng
-    xnlsr 1 sky130_fd_pr__nfet_01v8 4    4    vss nvd  slr
-    xnls  6 sky130_fd_pr__nfet_01v8 4    4    vss nvd  sl
-    xs    6 sky130_fd_pr__nfet_01v8 2    0.15 vss sg   nout
+    xnlsr 1 sky130_fd_pr__nfet_01v8 1.71 4    vss nvd  slr
+    xnls  3 sky130_fd_pr__nfet_01v8 4    4    vss nvd  sl
+    xs    7 sky130_fd_pr__nfet_01v8 2    0.15 vss sg   nout
 }
 set pmos_devices {
     xpc  1 sky130_fd_pr__pfet_01v8_lvt 2.5  2  vdd vpc vpc
@@ -76,10 +76,10 @@ set pmos_devices {
 # res_high_po in straight segments: name, width, length, segments, ends
 # every segment adds the model's head resistance, so rref, which sets gm, stays whole
 set resistors {
-    xrref 2.85 93.6 1  ns  vss
+    xrref 2.85 95.6 1  ns  vss
     xrg   0.69 1260 14 ird vgf
     xrvf  0.69 210  3  ivc vcas
-    xrvc  0.69 128  2  ivc nvd
+    xrvc  0.69 256  2  ivc nvd
     xrgr  2.85 3    1  ird fg
     xrgs  2.85 3    1  sg  sl
 }
@@ -90,8 +90,8 @@ set cascode_filter_capacitor {xcpc 30 vpcf vdd}
 
 # level shifts of the two followers, interdigitated
 set shift_pair {
-    xrlsr 0.69 168 6 ifr slr
-    xrls  0.69 28  1 sl  ifb
+    xrlsr 0.69 395.5 7 ifr slr
+    xrls  0.69 56.5  1 sl  ifb
 }
 
 # riso: name, width, length, ends
@@ -102,7 +102,7 @@ set mim_rows 19
 set capacitors {
     xcls  1  32 ifb   sl
     xclsr 1  13 ifr   slr
-    xcdec 66 30 vbias vss
+    xcdec 86 30 vbias vss
     xcvc  3  30 vcas  vss
     xcd   8  30 ird   vss
     xcg   22 30 vgf   vss
