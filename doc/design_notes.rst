@@ -96,7 +96,7 @@ The 40-finger M1 has only about 145 fF of gate capacitance, and the 22 nH choke 
 gm over mismatch
 ----------------
 
-The locked rows hold every one of 30 fixed-seed samples within 19.125 to 30.625 mS. gm follows 1/R of res_high_po, so at cold_fast (ff, 0 C, resistors low) the nominal gm is 1.20 times the typical, 29.56 mS against 24.53 mS, and leaves 3.6 % for mismatch. The largest of 30 samples lies near 2σ above the mean, so gm_mismatch_crossings needs σ(gm) under about 1.8 % at cold_fast. The sensitivity of gm to each device's threshold, times the kit's mismatch for that device, gives σ(gm) = 4.0 % at tt. The replica against M1 is 60 % of that variance, because M1's gm moves 1.0 % for each mV of gate voltage and the replica's four fingers have σ(Vt) = 3.0 mV. The reference PMOS (10 %), the replica follower (8 %), M1 itself (6 %) and the pair's diode side (9 %) make most of the rest. Three attempts were made.
+The locked rows hold every one of 30 fixed-seed samples within 19.125 to 30.625 mS. gm follows 1/R of res_high_po, so at cold_fast (ff, 0 C, resistors low) the nominal gm is 1.19 times the typical, 29.33 mS against 24.56 mS on the extracted core, and leaves 4.4 % for mismatch. The largest of 30 samples lies near 2σ above the mean, so gm_mismatch_crossings needs σ(gm) under about 2.2 % at cold_fast. The sensitivity of gm to each device's threshold, times the kit's mismatch for that device, gives σ(gm) = 4.0 % at tt on the schematic. The replica against M1 is 58 % of that variance, because M1's gm moves 1.0 % for each mV of gate voltage and the replica's four fingers have σ(Vt) = 3.0 mV. The reference PMOS (13 %), the replica follower (9 %), the pair's diode side (8 %) and M1 itself (6 %) make most of the rest. The 30-sample run of ``signoff run signoff/kembias.toml`` on the extracted core gave σ(gm) = 3.5 % at tt, 4.1 % at slow and 3.1 % at cold_fast, with the largest cold_fast sample at 31.33 mS. Three attempts were made.
 
 .. list-table::
    :header-rows: 1
@@ -110,7 +110,7 @@ The locked rows hold every one of 30 fixed-seed samples within 19.125 to 30.625 
    * - 3. The replica at five fingers (own current 328 µA, beyond the 300 µA limit), to see whether current alone would do
      - 3.42 % at tt, and the largest cold_fast sample still at 31.33 mS
 
-The replica alone needs at least ten fingers (410 µA) to bring σ(gm) to 1.8 %, so gm_mismatch_crossings is out of reach within the own-current limit. It stays in signoff/pending with its figure, and so does the project's gm_sigma row, whose 3 % budget the replica alone nearly uses at the slow corner. A netlist change also moves the fixed-seed draws between devices, so the worst sample moves by a few tenths of a mS from one netlist to the next.
+The replica alone needs about ten fingers (410 µA) to stay under 1.8 % and leave room for the other devices, so gm_mismatch_crossings is out of reach within the own-current limit. It stays in signoff/pending with its figure, and so does the project's gm_sigma row, whose 3 % budget the replica alone nearly uses at the slow corner. A netlist change also moves the fixed-seed draws between devices, so the worst sample moves by a few tenths of a mS from one netlist to the next.
 
 Saturation margin of the output mirrors
 ---------------------------------------
