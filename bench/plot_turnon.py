@@ -3,6 +3,8 @@
     signoff sim signoff/kembias.toml ramp --corner tt,slow --samples 0
     signoff sim signoff/kembias.toml pdrelease --corner tt,slow --samples 0
     python3 bench/plot_turnon.py
+
+With the core drawn, these runs simulate its extraction; --netlist names what was run.
 """
 
 import argparse
@@ -24,6 +26,7 @@ def main(argv=None):
     parser.add_argument("--runs", default=RUNS, help="raw file path with {bench} and {corner}")
     parser.add_argument("--output", default="doc/turnon.png")
     parser.add_argument("--span", type=float, default=60.0, help="microseconds after the start")
+    parser.add_argument("--netlist", default="extracted core", help="what was simulated, for the title")
     arguments = parser.parse_args(argv)
 
     figure, axes = plt.subplots(1, 2, figsize=(7.5, 3.2), sharey=True, layout="constrained")
@@ -45,7 +48,7 @@ def main(argv=None):
         axis.tick_params(labelsize=8)
     axes[0].set_ylabel("LNA drain current (mA)", fontsize=8)
     axes[0].legend(fontsize=8)
-    figure.suptitle("schematic, signoff sim of the ramp and pdrelease testbenches at tt and slow",
+    figure.suptitle(f"{arguments.netlist}, ramp and pdrelease testbenches at tt and slow",
                     fontsize=7, color="0.4")
     figure.savefig(arguments.output, dpi=100)
     return 0

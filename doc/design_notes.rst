@@ -184,23 +184,23 @@ The devices stand in rows beside a bundle of vertical spines, with the MIM capac
    * - Devices
      - Arrangement
    * - xpa, xpb and the output units xprep, xpfb, xpfr, xpvc
-     - 82 units of 16 µm by 4 µm in 6 rows of 14, common centroid, with a ring of dummy units
+     - 85 units of 16 µm by 4 µm in rows of 14, common centroid, with a ring of dummy units
    * - Cascodes xca, xcb, xcrep
      - 52 units of 8 µm by 0.5 µm in 3 rows of 18, common centroid, dummy ring
    * - Follower cascodes xcfb, xcfr
-     - one row of 14 units over the followers, each two 8 µm by 0.5 µm fingers on a shared drain, 12 units of xcfb and then 2 of xcfr, with a dummy at each end. They are not matched.
+     - one row of 16 units over the followers, each two 8 µm by 0.5 µm fingers on a shared drain, 14 units of xcfb and then 2 of xcfr, with a dummy at each end. They are not matched.
    * - Native followers xfrt, xfrb, xft, xfb
-     - one row of 21 units, each two 10 µm by 0.9 µm fingers on a shared drain, mirrored about the xfrb unit at its centre (common centroid), with a dummy at each end and a dummy row above and below
+     - one row of 19 sites holding 16 units, each two 10 µm by 0.9 µm fingers on a shared drain, mirrored about the xfrt unit at its centre (common centroid). xft, xfb and xfrb each have an odd unit count, so one unit of each sits off the mirror beside a dummy. A dummy stands at each end and a dummy row above and below.
    * - Reference pair xa1, xa2, xb1 to xb8, xnc and xsense
      - 12 strings of 14 fingers (5 µm by 0.15 µm) in 2 rows of 11, common centroid, with dummy strings around
    * - Shunt row
-     - xrgr, xnlsr, xsr, xnls as one unit of six 4 µm by 4 µm fingers, xrgs, the six units of xs and Riso, from left to right
+     - xrgr, xnlsr, xsr, xnls as one unit of three 4 µm by 4 µm fingers, xrgs, the seven units of xs and Riso, from left to right
    * - Level-shift row
      - Clsr, the level-shift resistors and Cls, from left to right
    * - xpc, xsup and the other single NMOS devices
      - one row each, every device in its own guard ring
    * - Resistors
-     - straight res_high_po segments with a dummy segment at each end of a block. Rref is one segment of 93.6 µm, Rg 14 of 90 µm, Rvf 3 of 70 µm, Rvc 2 of 64 µm and Rpc 6 of 90 µm. The level shifts are interdigitated, six 28 µm segments of xrlsr around one 28 µm segment of xrls. The gate stoppers xrgr and xrgs are single segments without dummies.
+     - straight res_high_po segments with a dummy segment at each end of a block. Rref is one segment of 95.6 µm, Rg 14 of 90 µm, Rvf 3 of 70 µm, Rvc 2 of 128 µm and Rpc 6 of 90 µm. The level shifts are interdigitated, seven 56.5 µm segments of xrlsr around one 56.5 µm segment of xrls. The gate stoppers xrgr and xrgs are single segments without dummies.
    * - MIM capacitors
      - Cdec, Cvc, Cd and Cg in columns of at most 19 units, one capacitor a column. Cpc forms a row with Rpc next to the cascodes, and Cls and Clsr sit in the level-shift row.
 
@@ -219,112 +219,40 @@ Extraction against the schematic
 
 LVS merges series segments by length, but the res_high_po model gives every segment its own head resistance and 0.247 µm of extra length. A resistor drawn in n segments therefore simulates n − 1 heads above its single schematic device. Rref is drawn whole for this reason. The extracted xrlsr is about 2.4 % above its schematic value while xrls, in one segment, is exact. With the core extracted, gm at tt is 24.56 mS against 24.63 mS on the schematic (``signoff sim signoff/kembias_core.toml op --corner tt``, with and without ``--schematic``).
 
-The output follower's X node (ifb), its level-shift node sl and the shunt gate sg are one node at the follower's crossover, through Cls, so their capacitances to other nets add. The table gives the wiring capacitance of the followers' nodes, the sum of the Cw elements on each net in the netlist that ``signoff extract signoff/kembias_core.toml kembias_core`` writes. The earlier drawing is the one before the follower cluster, with the follower cascodes spread through the cascode array and single-finger follower units.
+The output follower's X node (ifb), its level-shift node sl and the shunt gate sg are one node at the follower's crossover, through Cls, so their capacitances to other nets add. The table gives the wiring capacitance of the followers' nodes, the sum of the Cw elements on each net in the netlist that ``signoff extract signoff/kembias_core.toml kembias_core`` writes. The first drawing had the follower cascodes spread through the cascode array and single-finger follower units.
 
 .. list-table::
    :header-rows: 1
 
    * - Net
-     - Earlier drawing (fF)
+     - First drawing (fF)
      - This drawing (fF)
    * - ifb
      - 395
-     - 183
+     - 177
    * - xbuf_sl
      - 204
-     - 130
+     - 128
    * - sg
      - 67
-     - 8
+     - 9
    * - xbuf_nf
      - 150
-     - 113
+     - 87
    * - xbuf_nout
      - 145
-     - 72
+     - 80
    * - ifr
      - 161
-     - 76
+     - 75
    * - fg
      - 96
-     - 49
+     - 46
 
-Of ifb's 183 fF, 90 fF is to sl, mostly between the plates of Cls inside its own cell and in parallel with Cls, so it does not load the loop. What does load it is the wiring from ifb, sl and sg to other nets, about 140 fF, against about 470 fF on the earlier drawing. Extracted alone in Magic, the device cells carry about 86 fF of those 140 fF. 58 fF of it is on ifb, most of it in the drain columns of the follower and cascode units, and 20 fF is the bottom plate of Cls to the substrate on sl. These stay under any placement.
+About 90 fF of ifb's wiring is to sl, mostly between the plates of Cls inside its own cell and in parallel with Cls, so it does not load the loop. The rest of the wiring from ifb, sl and sg to other nets is about 140 fF, against about 470 fF on the first drawing. Extracted alone in Magic, the device cells carry about 86 fF of it, most of it in the drain columns of the follower and cascode units and 20 fF in the bottom plate of Cls, and these stay under any placement. On the followers as they were before the redesign above, this drawing read 99.1 Ω at the slow corners, and each 50 fF on ifb, sl or sg was worth about 4 to 5 Ω there.
 
-The sensitivity was measured at the slow corner with ngspice on the zback deck that ``signoff sim`` writes, with capacitors added to the extracted netlist or its wiring capacitors removed. 50 fF added to ifb, sl or sg raised z_back from 99.1 to 103.0, 103.9 and 103.9 Ω, and 50 fF on nf or nout moved it by less than 0.2 Ω. With every wiring capacitor from ifb, sl and sg to other nets removed it read 90.0 Ω, against 95.8 Ω on the schematic, which has separate drains and no wiring (``signoff sim signoff/kembias.toml zback stability stability_release ripple --corner tt,slow,fast,cold_fast,hot_slow --samples 0 --schematic``). The device cells' own 86 fF are worth about 5.6 Ω at this slope, so the slow corners cannot come much under 96 Ω by placement. The routes left on these nodes are worth about 3.5 Ω.
+vpcf and vpf are held to vdd by Cpc and Cf, so their wiring to any other net lets supply ripple in. The PMOS gates leave below their rows, away from the drains, and Cpc and Rpc sit between the cascode array and the follower cascodes. vpcf carries 288 fF of wiring and vpf 567 fF, mostly to vdd.
 
-vpcf and vpf are held to vdd by Cpc and Cf, so their wiring to any other net lets supply ripple in. The PMOS gates leave below their rows, away from the drains, and Cpc and Rpc sit between the cascode array and the follower cascodes. vpcf carries 281 fF of wiring, 128 fF of it to vdd, and vpf 533 fF, 302 fF of it to vdd.
+The extracted core's figures at each corner are in the README's results table, from ``signoff run signoff/kembias.toml`` and ``signoff run signoff/kembias_core.toml``. The core is 0.49 mm², most of it the MIM columns.
 
-The extracted core's figures are in the table below, from ``signoff run signoff/kembias_core.toml`` (gm) and ``signoff sim signoff/kembias.toml zback stability stability_release ripple --corner tt,slow,fast,cold_fast,hot_slow --samples 0`` for the other rows, with kembias_mirror and kembias_pd on their schematics.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Limit
-     - tt
-     - slow
-     - fast
-     - cold_fast
-     - hot_slow
-     - Status
-   * - gm (mS)
-     - 19.125 to 30.625
-     - 24.56
-     - 21.75
-     - 28.50
-     - 29.65
-     - 21.49
-     - met
-   * - z_back (Ω)
-     - at most 100
-     - 85.4
-     - 99.1
-     - 72.0
-     - 72.5
-     - 99.1
-     - met
-   * - z_back_peak (Ω), stretch
-     - at most 100
-     - 93.9
-     - 102.6
-     - 83.8
-     - 85.7
-     - 103.2
-     - missed at slow and hot_slow
-   * - stability_fvf (deg)
-     - at least 45
-     - 58.0
-     - 60.1
-     - 56.7
-     - 55.6
-     - 59.5
-     - met
-   * - stability_fvf_release (deg)
-     - at least 45
-     - 69.8
-     - 79.1
-     - 53.3
-     - 54.6
-     - 73.8
-     - met
-   * - stability_replica (deg)
-     - at least 45
-     - 89.3
-     - 89.4
-     - 90.0
-     - 89.6
-     - 89.4
-     - met
-   * - ripple (%)
-     - under 0.1
-     - 0.0015
-     - 0.027
-     - 0.031
-     - 0.023
-     - 0.019
-     - met
-
-At tt alone (``signoff sim signoff/kembias.toml op noise_rf noise_lf ramp pdrelease slowramp --corner tt --samples 0``), nf_added is 1.1e-5 dB, drain_noise 0.018 %, settle_ramp 31.5 µs, settle_pd 23.7 µs, startup 24.56 mS and the current 287.0 µA, all inside their limits. These benches were not run at the other corners on this drawing, and mismatch was not simulated on it.
-
-Run times on this machine, with two cores: ``make layout`` about 5 s, ``signoff extract signoff/kembias_core.toml kembias_core`` about 33 s, and ``signoff run signoff/kembias_core.toml -j 2`` about 3 minutes, of which DRC (KLayout and Magic) takes about 145 s, LVS 38 s, extraction 34 s, the op testbench at five corners about 100 s and the layout fault 36 s. The four benches of the table above at five corners take about 4.5 minutes.
+Run times on this machine: ``make layout`` about 5 s, ``signoff extract signoff/kembias_core.toml kembias_core`` about 35 s, ``signoff run signoff/kembias_core.toml -j 7`` about 3 minutes (DRC in KLayout and Magic 144 s, LVS 41 s), and ``signoff run signoff/kembias.toml -j 7`` about 15 minutes, most of it the transients and the 150 mismatch samples on the extracted netlist.
