@@ -2,7 +2,7 @@
 
 kembias is the gate-bias generator for the common-source device of a 2.4 GHz receive LNA in SKY130, for the radio of a wearable medical patch. It holds the transconductance of the LNA device within 25 % of its typical value over process, supply (1.62 to 1.98 V), temperature (0 to 85 C) and mismatch without trim, and it adds almost nothing to the LNA's noise figure.
 
-The bias is active and low-impedance. A replica of the LNA device, three of its own 5 µm by 0.15 µm fingers under a copy of its cascode, is held at a copy of the reference current by a small replica flipped-voltage follower (FVF). The replica's loop node is filtered by Rg and Cg and drives an output FVF, a scaled copy of the replica follower, which feeds the cold end of the LNA's bias choke through Riso and a decoupling capacitor Cdec. The current comes from a self-biased constant-gm beta multiplier on res_high_po, so the LNA device's gm follows 1/R of one resistor. It reaches the replica and the followers through a cascoded PMOS mirror whose gate line is filtered by Rf (res_high_po) and Cf (cap_mim_m3_1, returned to vdd). A start window in the power-down block bypasses both filters during power-up and after power-down release.
+The bias is active and low-impedance. A replica of the LNA device, four of its own 5 µm by 0.15 µm fingers under a copy of its cascode, is held at a copy of the reference current by a small replica flipped-voltage follower (FVF). The replica's loop node is filtered by Rg and Cg and drives an output FVF, a scaled copy of the replica follower, which feeds the cold end of the LNA's bias choke through Riso and a decoupling capacitor Cdec. The current comes from a self-biased constant-gm beta multiplier on res_high_po, so the LNA device's gm follows 1/R of one resistor. It reaches the replica and the followers through a cascoded PMOS mirror whose gate line is filtered by Rf (res_high_po) and Cf (cap_mim_m3_1, returned to vdd). A start window in the power-down block bypasses both filters during power-up and after power-down release.
 
 ```
  vdd ──┬───────────────────────────┬──────────────────────────────────┐
@@ -34,27 +34,39 @@ The bias is active and low-impedance. A replica of the LNA device, three of its 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/kembias.toml` on the schematic netlists, run before the core was drawn (kembias_core, kembias_mirror and kembias_pd as written, with estimated wire capacitances). No figure comes from a model. kembias_core is now drawn, and signoff/kembias.toml simulates its extraction, so the table is due to be run again. The slow corner is ss, 1.62 V, 0 C with resistors and capacitors high, and the fast corner is ff, 1.98 V, 85 C with both low.
+kembias_core is drawn (layout/kembias_core.tcl) and every figure of the specification's rows below comes from `signoff run signoff/kembias.toml`, which simulates the core's extraction with kembias_mirror and kembias_pd on their schematics. No figure comes from a model. The drawn core itself is judged by `signoff run signoff/kembias_core.toml`: zero DRC errors in KLayout and Magic, an LVS match, and gm on its extraction at every corner (24.56, 21.93, 28.06, 29.33 and 21.59 mS). The device margins come from `signoff run signoff/kembias_headroom.toml` on the schematic, because an extracted netlist renames every device. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, resistors and capacitors high), fast (ff, 1.98 V, 85 C, both low), cold_fast (ff, 1.98 V, 0 C, both low) and hot_slow (ss, 1.62 V, 85 C, both high).
 
-| Row | Limit | tt | slow | fast | Status |
-|---|---|---|---|---|---|
-| gm_typical (mS) | 24.5 to 25.5 | 24.56 | | | met |
-| gm (mS) | 19.125 to 30.625 | 24.56 | 21.77 | 28.37 | met |
-| gm_mismatch, 30 samples (mS) | 19.125 to 30.625 | 22.20 to 25.89 | 19.23 to 23.17 | 26.55 to 29.46 | met, 0.5 % to spare |
-| gm_stretch (mS) | 21.675 to 28.175 | 24.56 | 21.77 | 28.37 | stretch, missed at fast |
-| nf_added (dB) | at most 0.15 | 1.3e-5 | 9.9e-6 | 2.0e-5 | met |
-| nf_choke (dB) | reported | 0.084 | 0.078 | 0.090 | reported |
-| drain_noise (%) | at most 0.05 | 0.020 | 0.022 | 0.017 | met |
-| z_back (ohm) | at most 100 | 78.6 | 93.2 | 67.1 | met |
-| ripple (%) | under 0.1 | 0.015 | 0.052 | 0.019 | met |
-| settle_ramp (µs) | at most 200 | 25.0 | 45.5 | 19.1 | met |
-| settle_pd (µs) | at most 200 | 17.0 | 38.3 | 10.9 | met |
-| current (µA) | at most 300 at tt | 241.4 | | | met |
-| startup, gm after 1 ms ramp (mS) | 19.125 to 30.625 | 24.56 | 21.77 | 28.37 | met |
-| stability_fvf (deg) | at least 45 | 52.3 | 54.0 | 52.2 | met |
-| stability_replica (deg) | at least 45 | 90.0 | 90.0 | 90.7 | met |
-| model (%) | at most 10 | | | | not built |
-| gm_sigma, σ/mean over 30 samples (project row) | at most 0.03 | 0.040 | 0.048 | 0.026 | missed at tt and slow |
+| Row | Limit | tt | slow | fast | cold_fast | hot_slow | Status |
+|---|---|---|---|---|---|---|---|
+| gm_typical (mS) | 24.5 to 25.5 | 24.56 | | | | | met |
+| gm (mS) | 19.125 to 30.625 | 24.56 | 21.93 | 28.06 | 29.33 | 21.59 | met |
+| gm_mismatch, 30 samples (mS) | 19.125 to 30.625 | 22.99 to 26.37 | 20.27 to 23.83 | 26.76 to 29.54 | | | met |
+| gm_mismatch_crossings, 30 samples (mS) | 19.125 to 30.625 | | | | 27.59 to 31.33 | 20.26 to 23.16 | missed at cold_fast, out of reach |
+| gm_stretch (mS) | 21.675 to 28.175 | 24.56 | 21.93 | 28.06 | 29.33 | 21.59 | stretch, missed at cold_fast and hot_slow |
+| nf_added (dB) | at most 0.15 | 1.0e-5 | 9.1e-6 | 1.3e-5 | 1.2e-5 | 9.5e-6 | met, and the 0.08 dB stretch |
+| nf_choke (dB) | reported | 0.084 | 0.078 | 0.089 | 0.093 | 0.077 | reported |
+| drain_noise (%) | at most 0.05 | 0.018 | 0.019 | 0.015 | 0.020 | 0.017 | met |
+| z_back (ohm) | at most 100 | 74.3 | 80.2 | 66.4 | 66.7 | 80.4 | met |
+| ripple (%) | under 0.1 | 0.0071 | 0.033 | 0.026 | 0.018 | 0.027 | met |
+| settle_ramp (µs) | at most 200 | 31.9 | 51.8 | 24.1 | 24.6 | 41.9 | met |
+| settle_pd (µs) | at most 200 | 24.1 | 44.0 | 16.5 | 16.7 | 34.3 | met |
+| current (µA) | at most 300 at tt | 289.5 | | | | | met |
+| startup, gm after 1 ms ramp (mS) | 19.125 to 30.625 | 24.56 | 21.93 | 28.06 | 29.33 | 21.59 | met |
+| stability_fvf (deg) | at least 45 | 78.2 | 80.8 | 75.8 | 75.6 | 79.4 | met |
+| stability_replica (deg) | at least 45 | 89.3 | 89.3 | 90.0 | 89.6 | 89.4 | met |
+| model (%) | at most 10 | | | | | | not built |
+
+The project's own rows:
+
+| Row | Limit | tt | slow | fast | cold_fast | hot_slow | Status |
+|---|---|---|---|---|---|---|---|
+| gm_sigma, σ/mean over 30 samples | at most 0.03 | 0.035 | 0.041 | 0.024 | | | missed at tt and slow, out of reach |
+| z_back_peak, 1 to 100 MHz (ohm) | at most 100 | 76.0 | 85.6 | 66.5 | 66.9 | 84.7 | stretch, met |
+| stability_fvf_release, a quarter of the follower current (deg) | at least 45 | 84.7 | 88.4 | 71.9 | 73.8 | 86.5 | met |
+| sat_margin, least vds − vdsat (mV), schematic | at least 50 | 83.9 | 62.1 | 56.2 | 87.7 | 78.3 | met |
+| injector current once running (nA), schematic | at most 1 | under 1e-12 | under 1e-12 | under 1e-12 | under 1e-12 | under 1e-12 | met |
+
+The ramp and pdrelease testbenches also print the overshoot of the LNA current at turn-on, at most 0.1 % at every corner (doc/turnon.png). gm_mismatch_crossings and gm_sigma are out of reach within the 300 µA own-current limit, because the replica against M1 alone takes most of the mismatch budget. The attempts and the analysis are in doc/design_notes.rst (gm over mismatch). The crossings of the specification's ranges and the tracking of gm against the reference resistor are in doc/crossings.rst, written by `make crossings` outside CI.
 
 The list of what is not met or not built yet is signoff/pending, which CI prints. Only a last line of SIGNOFF PASS from signoff means signed off, and this design is not signed off yet.
 
@@ -70,7 +82,7 @@ Run the tests and the sign-off of every configuration in signoff/, then print si
 
     make test
 
-`make sim BENCH=ripple CORNER=slow` runs one testbench at one corner while designing.
+`make sim BENCH=ripple CORNER=slow` runs one testbench at one corner while designing. `make crossings` runs the testbenches once at the crossings of the specification's ranges and writes doc/crossings.rst.
 
 `make layout` draws kembias_core with Magic into build/layout/ (kembias_core.mag and kembias_core.gds), which every sign-off run and testbench of the core needs. `make picture` renders doc/kembias_core_layout.png from that GDS.
 
@@ -79,10 +91,10 @@ Run the tests and the sign-off of every configuration in signoff/, then print si
 | Folder | Contents |
 |---|---|
 | circuit/ | one SPICE subcircuit a block: kembias_ref, kembias_mirror, kembias_buffer, kembias_pd, kembias_core, kembias |
-| bench/ | ngspice testbenches, the LNA fixture (bench/lna.spice), the shared chain netlist and measure.py, which computes the figures that need the raw files |
+| bench/ | ngspice testbenches, the LNA fixture (bench/lna.spice), the shared chain netlist, measure.py, which computes the figures that need the raw files, crossings.py, which writes doc/crossings.rst, and plot_turnon.py, which draws doc/turnon.png |
 | layout/ | kembias_core.tcl, the Magic script that draws the core from the kit's device generators, and picture.py, which renders the layout picture in doc/ |
-| signoff/ | the sign-off configuration, the locked limits (copied unchanged from the lock) and the pending list |
-| tests/ | pytest tests of measure.py, with their inputs in tests/cases |
-| doc/ | design review table and design notes |
+| signoff/ | the sign-off configurations (kembias of the whole chain, kembias_core of the drawn core, kembias_headroom of the device margins), the locked limits (copied unchanged from the lock) and the pending list |
+| tests/ | pytest tests of measure.py and crossings.py, with their inputs in tests/cases, and the planted faults in tests/faults |
+| doc/ | design review table, design notes, the crossings table, and the layout and turn-on pictures |
 
 The LNA fixture is part of every testbench and of no block. Its M1 is 40 fingers of nfet_01v8 at 5 µm by 0.15 µm with a 0.6 pF gate-source capacitor, an inductively degenerated input match (Lg 5.2 nH, Ls 1.1 nH), a 22 nH choke, an LC output match, and Q = 15 loss resistors on every inductor at every frequency.
