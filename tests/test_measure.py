@@ -424,14 +424,19 @@ def test_noise_lf_missing_block_fails(tmp_path):
         measure.bench_noise_lf(str(tmp_path))
 
 
+def write_injections(folder, name, frequency, *sides):
+    """The raw files of a double-injection run, one a side in the order a, b."""
+    for side, nodes in zip("ab", sides):
+        write_raw(folder / f"{name}_{side}.raw",
+                  {"frequency": frequency.astype(complex), "v(va)": np.array(nodes[0]),
+                   "v(vb)": np.array(nodes[1])}, "AC Analysis")
+
+
 def test_stability_from_written_injections(tmp_path):
     frequency = np.logspace(-2, 9, 111)
     expected, node_a, node_b = two_port_case(frequency)
     for loop in ("fvf", "replica"):
-        for side, nodes in (("a", node_a), ("b", node_b)):
-            write_raw(tmp_path / f"stability_{loop}_{side}.raw",
-                      {"frequency": frequency.astype(complex), "v(va)": np.array(nodes[0]),
-                       "v(vb)": np.array(nodes[1])}, "AC Analysis")
+        write_injections(tmp_path, f"stability_{loop}", frequency, node_a, node_b)
     figures = measure.bench_stability(str(tmp_path))
     margin, crossover = measure.phase_margin(frequency, expected)
     assert figures["pm_fvf_deg"] == pytest.approx(margin, abs=0.01)
@@ -455,10 +460,7 @@ def test_zback_missing_file_fails(tmp_path):
 def test_stability_release_from_written_injections(tmp_path):
     frequency = np.logspace(-2, 9, 111)
     expected, node_a, node_b = two_port_case(frequency)
-    for side, nodes in (("a", node_a), ("b", node_b)):
-        write_raw(tmp_path / f"stability_release_{side}.raw",
-                  {"frequency": frequency.astype(complex), "v(va)": np.array(nodes[0]),
-                   "v(vb)": np.array(nodes[1])}, "AC Analysis")
+    write_injections(tmp_path, "stability_release", frequency, node_a, node_b)
     figures = measure.bench_stability_release(str(tmp_path))
     margin, crossover = measure.phase_margin(frequency, expected)
     assert figures["pm_release_deg"] == pytest.approx(margin, abs=0.01)
@@ -468,7 +470,5 @@ def test_stability_release_from_written_injections(tmp_path):
 def test_stability_release_missing_side_fails(tmp_path):
     frequency = np.logspace(-2, 9, 111)
     _, node_a, _ = two_port_case(frequency)
-    write_raw(tmp_path / "stability_release_a.raw",
-              {"frequency": frequency.astype(complex), "v(va)": np.array(node_a[0]),
-               "v(vb)": np.array(node_a[1])}, "AC Analysis")
+    write_injections(tmp_path, "stability_release", frequency, node_a)
     assert measure.main(["stability_release", "--dir", str(tmp_path)]) == 1
