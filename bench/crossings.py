@@ -311,8 +311,9 @@ def source_line():
     except (OSError, subprocess.CalledProcessError) as error:
         raise CrossingError(f"cannot read the commit: {error}") from error
     local = ", with local changes to the circuit or testbenches," if changes else ""
-    return (f"The figures below come from ``make crossings`` on the schematic netlists at commit "
-            f"{commit}{local} without mismatch. None comes from an extracted layout.")
+    return (f"The figures below come from ``make crossings`` at commit {commit}{local} without mismatch, "
+            f"on the extracted kembias_core with kembias_mirror and kembias_pd on their schematics. "
+            f"The saturation margin comes from the schematic, because the extraction renames every device.")
 
 
 def crossing_table(limits, values, failures):
