@@ -135,12 +135,12 @@ With a 0.5 µs maximum step the transients under-resolved the turn-on, and at ss
 Impedance peak above 10 MHz
 ---------------------------
 
-Seen back from the gate, the output follower rings against Cdec, and the 10 MHz point of z_back sits on the flank of a peak of 103 Ω near 28 MHz at tt and 115 Ω near 21 MHz at hot_slow. Raising Riso to 30 Ω pushed the 10 MHz figure to 107 Ω, and a wider shunt device moved the peak by 2 to 3 Ω. Cdec from 81 to 119 pF lowers the peak by about 17 Ω and raises the follower's phase margin by about 7°. With the full-width cascodes the peak is 102 Ω at hot_slow, and the z_back_peak stretch row prints it.
+Seen back from the gate, the output follower rings against Cdec, and the 10 MHz point of z_back sits on the flank of a peak of 103 Ω near 28 MHz at tt and 115 Ω near 21 MHz at hot_slow. Raising Riso to 30 Ω pushed the 10 MHz figure to 107 Ω, and a wider shunt device moved the peak by 2 to 3 Ω. Cdec from 81 to 119 pF lowers the peak by about 17 Ω and raises the follower's phase margin by about 7°. With the full-width cascodes the peak was 102 Ω at hot_slow. The follower as redesigned below holds it under 86 Ω on the extracted core, and the z_back_peak stretch row prints it.
 
 Follower at a quarter of its current
 ------------------------------------
 
-Just after release the output follower runs at about a quarter of its current. The stability_release testbench draws three quarters of the follower's own current, measured at each corner, off its X node. With 81 pF of Cdec the margin was 44.4° at cold_fast. With 119 pF it is at least 54°.
+Just after release the output follower runs at about a quarter of its current. The stability_release testbench draws three quarters of the follower's own current, measured at each corner, off its X node. With 81 pF of Cdec the margin was 44.4° at cold_fast, and with 119 pF at least 54°. With the follower as redesigned below it is at least 72° on the extracted core.
 
 Output follower against the extracted X node
 --------------------------------------------

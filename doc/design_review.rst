@@ -21,7 +21,7 @@ The kembias architecture was reviewed before design work by reviewers who had on
      - drain_noise row, with each block's share printed by the noise_lf testbench
    * - Riso of 30 Ω cannot damp the output FVF against 10 pF of Cdec.
      - likely misses stability_fvf
-     - Cdec is 119 pF and Riso 20 Ω. The larger Cdec moves the follower's output pole down and gives 57 to 60° of margin.
+     - Cdec is 155 pF and Riso 20 Ω, with 86 µA in the output follower. On the extracted core the margin is 76 to 81°.
      - stability_fvf row (loop broken at the shunt device's gate stopper by double current injection). The run at a quarter of the follower current is the stability_fvf_release row.
    * - The 10 MHz impedance budget left out the choke's 22 Ω series resistance.
      - likely misses z_back
@@ -57,9 +57,9 @@ The kembias architecture was reviewed before design work by reviewers who had on
      - settle_ramp and settle_pd rows, overshoot_pct of the ramp and pdrelease testbenches
    * - Impedance above 10 MHz. Seen back from the gate the impedance peaks at 103 Ω near 29 MHz at tt and 114 Ω near 22 MHz at slow, and 10 MHz sits on the flank (97 Ω at hot_slow).
      - risk to z_back after extraction
-     - Cdec from 81 to 119 pF. The peak is printed from 1 to 100 MHz.
+     - Cdec from 81 to 155 pF and 86 µA in the output follower, which also holds the extracted X node's wiring. The peak is printed from 1 to 100 MHz. On the extracted core z_back is at most 80 Ω and the peak at most 86 Ω.
      - z_back row, and the z_back_peak stretch row
    * - Follower stability after release. The output follower runs at about a quarter of its current just after release, and no testbench shows its margin.
      - risk of ringing at release
-     - The stability_release testbench draws three quarters of each corner's own follower current off the X node. With the larger Cdec the margin is at least 54°.
+     - The stability_release testbench draws three quarters of each corner's own follower current off the X node. On the extracted core the margin is at least 72°.
      - stability_fvf_release row (at least 45°)
