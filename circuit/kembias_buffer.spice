@@ -2,7 +2,9 @@
 
 * replica of m1 under a copy of its cascode
 * four of m1's fingers at m1's density, so the replica shares m1's bin and vt
-xrc ird vcas nrd vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=4 m=4
+* the cascode runs at half of m2's density. m2's vds is near vdd, and its dibl put m1's drain
+* 15 to 60 mv above the replica's under a four-finger cascode, which moved m1 by 3 % at ff
+xrc ird vcas nrd vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=8 m=8
 xrep nrd ng vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=4 m=4
 * cd is the dominant pole of the replica loop
 xcd ird vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=8 m=8
@@ -52,8 +54,9 @@ xriso nout vbias sky130_fd_pr__res_generic_po w=4 l=1.7 mult=1 m=1
 xcdec vbias vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=86 m=86
 
 * vcas generator, whose diode also biases the level-shift sinks
-* 120 kohm at one unit's current over the diode puts m1's drain near 0.35 v
-xrvc ivc nvd vss sky130_fd_pr__res_high_po w=0.69 l=256 mult=1 m=1
+* 80 kohm at one unit's current over the diode puts m1's drain near 0.24 v. the ff models'
+* gm/id rises with vds, so a low drain voltage holds gm down at cold_fast
+xrvc ivc nvd vss sky130_fd_pr__res_high_po w=0.69 l=170 mult=1 m=1
 xdvc nvd nvd vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1
 xrvf ivc vcas vss sky130_fd_pr__res_high_po w=0.69 l=210 mult=1 m=1
 xcvc vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=3 m=3

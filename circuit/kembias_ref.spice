@@ -36,7 +36,7 @@ xb7 vp vn ns vss kembias_string
 xb8 vp vn ns vss kembias_string
 
 * rref sets m1's gm, which scales as 1/r
-xrref ns vss vss sky130_fd_pr__res_high_po w=2.85 l=95.6 mult=1 m=1
+xrref ns vss vss sky130_fd_pr__res_high_po w=2.85 l=95.2 mult=1 m=1
 
 * pmos mirror, 1:1, lvt for headroom at 1.62 v
 * unit is 16 um x 4 um at 3.4 ua, and two units a branch give 128 um^2 a side
@@ -67,11 +67,11 @@ xrpc vpc vpcf vss sky130_fd_pr__res_high_po w=0.35 l=540 mult=1 m=1
 xcpc vpcf vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1 m=1
 
 * output array from the filtered gate vpf, same unit as the mirror
-* 48 units for the replica, 28 and 4 for the two followers (7:1), 1 for vcas
+* 50 units for the replica, 28 and 4 for the two followers (7:1), 1 for vcas
 * the follower cascodes are full width. at a quarter of it their own vsg left the
 * follower mirrors 12 to 40 mv of saturation margin
-xprep prep vpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=48 m=48
-xcrep ird vpcf prep vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=48 m=48
+xprep prep vpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=50 m=50
+xcrep ird vpcf prep vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=50 m=50
 xpfb pfb vpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=28 m=28
 xcfb ifb vpcf pfb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=28 m=28
 xpfr pfr vpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=4 m=4

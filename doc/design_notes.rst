@@ -17,8 +17,8 @@ The values below are from ``signoff sim signoff/kembias.toml op --corner tt`` an
      - Reason
    * - M1 gate voltage
      - about 0.6 V
-     - 0.773 V
-     - 24.5 mS needs about 41 µA a finger (1.65 mA) at 0.35 V of drain voltage, which puts M1 near 0.77 V
+     - 0.784 V
+     - 24.6 mS needs about 42 µA a finger (1.67 mA) at 0.24 V of drain voltage, which puts M1 near 0.78 V
    * - ird
      - about 0.95 V
      - 0.961 V
@@ -29,8 +29,8 @@ The values below are from ``signoff sim signoff/kembias.toml op --corner tt`` an
      - strings of 14 fingers at 3.4 µA sit at M1's inversion level, about 1.4 µA a square
    * - Replica current
      - about 160 µA
-     - 165 µA
-     - four fingers at M1's 41 µA a finger
+     - 169 µA
+     - four fingers at M1's 42 µA a finger, from 50 output units
    * - Follower currents
      - 10 and 60 µA
      - 14 and 83 µA
@@ -41,8 +41,8 @@ The values below are from ``signoff sim signoff/kembias.toml op --corner tt`` an
      - the impedance at and above 10 MHz at the slow corners (see below)
    * - Own current
      - about 257 µA
-     - 286 µA
-     - reference 14, cascode bias 3.5, replica 165, followers 97, vcas 7, start-up and power-down 0.6
+     - 298 µA
+     - the replica 169 and the followers about 97, the rest in the reference, its cascode bias, vcas, start-up and power-down
 
 Mismatch is not inside the architecture's 3σ budget (section Budgets). The estimate from each device's gm sensitivity and its kit mismatch is σ(gm) = 4.0 % at tt against 3.0 %, and the section on gm over mismatch below gives the attempts made.
 
@@ -96,7 +96,7 @@ The 40-finger M1 has only about 145 fF of gate capacitance, and the 22 nH choke 
 gm over mismatch
 ----------------
 
-The locked rows hold every one of 30 fixed-seed samples within 19.125 to 30.625 mS. gm follows 1/R of res_high_po, so at cold_fast (ff, 0 C, resistors low) the nominal gm is 1.19 times the typical, 29.33 mS against 24.56 mS on the extracted core, and leaves 4.4 % for mismatch. The largest of 30 samples lies near 2σ above the mean, so gm_mismatch_crossings needs σ(gm) under about 2.2 % at cold_fast. The sensitivity of gm to each device's threshold, times the kit's mismatch for that device, gives σ(gm) = 4.0 % at tt on the schematic. The replica against M1 is 58 % of that variance, because M1's gm moves 1.0 % for each mV of gate voltage and the replica's four fingers have σ(Vt) = 3.0 mV. The reference PMOS (13 %), the replica follower (9 %), the pair's diode side (8 %) and M1 itself (6 %) make most of the rest. The 30-sample run of ``signoff run signoff/kembias.toml`` on the extracted core gave σ(gm) = 3.5 % at tt, 4.1 % at slow and 3.1 % at cold_fast, with the largest cold_fast sample at 31.33 mS. Three attempts were made.
+The locked rows hold every one of 30 fixed-seed samples within 19.125 to 30.625 mS. gm follows 1/R of res_high_po, so at cold_fast (ff, 0 C, resistors low) the nominal gm was 1.19 times the typical before the fourth attempt below, 29.33 mS against 24.56 mS on the extracted core, which left 4.4 % for mismatch. The largest of 30 samples lies near 2σ above the mean, so gm_mismatch_crossings needs σ(gm) under about 2.2 % at cold_fast. The sensitivity of gm to each device's threshold, times the kit's mismatch for that device, gives σ(gm) = 4.0 % at tt on the schematic. The replica against M1 is 58 % of that variance, because M1's gm moves 1.0 % for each mV of gate voltage and the replica's four fingers have σ(Vt) = 3.0 mV. The reference PMOS (13 %), the replica follower (9 %), the pair's diode side (8 %) and M1 itself (6 %) make most of the rest. The 30-sample run of ``signoff run signoff/kembias.toml`` on the extracted core gave σ(gm) = 3.5 % at tt, 4.1 % at slow and 3.1 % at cold_fast, with the largest cold_fast sample at 31.33 mS. Three attempts were made.
 
 .. list-table::
    :header-rows: 1
@@ -109,8 +109,14 @@ The locked rows hold every one of 30 fixed-seed samples within 19.125 to 30.625 
      - gm at cold_fast over gm at tt stays between 1.201 and 1.206, so the reference gives no lever on the cold_fast nominal
    * - 3. The replica at five fingers (own current 328 µA, beyond the 300 µA limit), to see whether current alone would do
      - 3.42 % at tt, and the largest cold_fast sample still at 31.33 mS
+   * - 4. The share of the cold_fast nominal that does not come from the resistor: the replica cascode from four to eight fingers, Rvc from 256 to 170 µm, the replica's output units from 48 to 50 and Rref from 95.6 to 95.2 µm to restore the typical gm
+     - cold_fast 28.23 mS against 24.59 mS at tt on the extracted core (1.148 of typical), own current 297.7 µA. The largest cold_fast sample is 30.90 mS (30.55 mS on the schematic, which meets the row), and the least hot_slow sample 20.40 mS
 
 The replica alone needs about ten fingers (410 µA) to stay under 1.8 % and leave room for the other devices, so gm_mismatch_crossings is out of reach within the own-current limit. It stays in signoff/pending with its figure, and so does the project's gm_sigma row, whose 3 % budget the replica alone nearly uses at the slow corner. A netlist change also moves the fixed-seed draws between devices, so the worst sample moves by a few tenths of a mS from one netlist to the next.
+
+The fourth attempt took the cold_fast nominal apart one factor at a time on the op testbench (schematic, before the change). Resistors and capacitors low at tt gave +15.5 %, ff at 0 C with typical passives +2.0 %, and 1.98 V +0.8 % at tt. The reference current times Rref, with M1's gm/ID, moved gm by +0.3 % at tt and 0 C and by −1.2 % at ff and 0 C. The rest came from M1's current against the replica's, which was 10.30 times at tt and 10.62 at ff and 0 C instead of 10, so +3.1 %. M2's VDS is near vdd and the replica cascode's is about 0.65 V, so M2's DIBL put M1's drain 29 mV above the replica's drain at tt, 35 mV at ff and 0 C and 63 mV at the fast corner. A replica cascode at half of M2's current density takes a lower VGS and lifts the replica's drain by about as much, and the ratio now stays within 9.88 to 9.96 over the five corners. The ff models also give M1 a gm/ID that rises with VDS (about 0.2 % for each 10 mV near 0.35 V at cold_fast, and almost none at tt), and M1's drain sits highest at the ff corners, where M2's VGS is lowest. A shorter Rvc lowers vcas by 0.14 V, and M1's drain from 0.36 to 0.24 V at tt. M1 keeps 88 mV of saturation margin at the slow corner and 100 mV at ss, 0 C and 1.62 V with low passives. With both changes, ff at 0 C with typical passives is 1.7 % below tt on the extracted core, resistors and capacitors low give +15.3 % and 1.98 V +0.9 %, and the cold_fast nominal is 1.148 times the typical. The lower drain ratio costs about 3 % of gm at tt, which two more replica units and a 0.4 % shorter Rref give back for 8 µA of own current.
+
+The nominal fell by 1.1 mS, but the draws moved with the netlist, and sample 28 of the extracted core lies 9.5 % above the cold_fast nominal (σ(gm) 3.25 % at cold_fast and 3.47 % at hot_slow over the 30 samples). The row is missed by 0.28 mS on the extracted core. The remaining supply term comes from side b of the pair, whose drains sit on vp, and from M1's drain, which follows vdd through M2's DIBL while the replica's does not. Removing either needs a new device in the reference or the replica branch.
 
 Saturation margin of the output mirrors
 ---------------------------------------
@@ -184,9 +190,9 @@ The devices stand in rows beside a bundle of vertical spines, with the MIM capac
    * - Devices
      - Arrangement
    * - xpa, xpb and the output units xprep, xpfb, xpfr, xpvc
-     - 85 units of 16 µm by 4 µm in rows of 14, common centroid, with a ring of dummy units
+     - 87 units of 16 µm by 4 µm in rows of 14, common centroid, with a ring of dummy units
    * - Cascodes xca, xcb, xcrep
-     - 52 units of 8 µm by 0.5 µm in 3 rows of 18, common centroid, dummy ring
+     - 54 units of 8 µm by 0.5 µm in 3 rows of 18, common centroid, dummy ring
    * - Follower cascodes xcfb, xcfr
      - one row of 16 units over the followers, each two 8 µm by 0.5 µm fingers on a shared drain, 14 units of xcfb and then 2 of xcfr, with a dummy at each end. They are not matched.
    * - Native followers xfrt, xfrb, xft, xfb
@@ -200,7 +206,7 @@ The devices stand in rows beside a bundle of vertical spines, with the MIM capac
    * - xpc, xsup and the other single NMOS devices
      - one row each, every device in its own guard ring
    * - Resistors
-     - straight res_high_po segments with a dummy segment at each end of a block. Rref is one segment of 95.6 µm, Rg 14 of 90 µm, Rvf 3 of 70 µm, Rvc 2 of 128 µm and Rpc 6 of 90 µm. The level shifts are interdigitated, seven 56.5 µm segments of xrlsr around one 56.5 µm segment of xrls. The gate stoppers xrgr and xrgs are single segments without dummies.
+     - straight res_high_po segments with a dummy segment at each end of a block. Rref is one segment of 95.2 µm, Rg 14 of 90 µm, Rvf 3 of 70 µm, Rvc 2 of 85 µm and Rpc 6 of 90 µm. The level shifts are interdigitated, seven 56.5 µm segments of xrlsr around one 56.5 µm segment of xrls. The gate stoppers xrgr and xrgs are single segments without dummies.
    * - MIM capacitors
      - Cdec, Cvc, Cd and Cg in columns of at most 19 units, one capacitor a column. Cpc forms a row with Rpc next to the cascodes, and Cls and Clsr sit in the level-shift row.
 

@@ -7,7 +7,7 @@ set mirror_columns 14
 set mirror_array {
     xpa   2  vdd vp  pa
     xpb   2  vdd vp  pb
-    xprep 48 vdd vpf prep
+    xprep 50 vdd vpf prep
     xpfb  28 vdd vpf pfb
     xpfr  4  vdd vpf pfr
     xpvc  1  vdd vpf ivc
@@ -19,7 +19,7 @@ set cascode_columns 18
 set cascode_array {
     xca   2  pa   vpc  vn
     xcb   2  pb   vpc  vp
-    xcrep 48 prep vpcf ird
+    xcrep 50 prep vpcf ird
 }
 
 # follower cascodes in one row over the followers, left to right, drains facing down;
@@ -61,7 +61,7 @@ set nmos_devices {
     xsinj 1 sky130_fd_pr__nfet_01v8 4    0.5  vn  vsu  vp
     xdvc  1 sky130_fd_pr__nfet_01v8 4    4    vss nvd  nvd
     xdump 1 sky130_fd_pr__nfet_01v8_lvt 4 0.5 vcas ird ird
-    xrc   4 sky130_fd_pr__nfet_01v8 5    0.15 nrd vcas ird
+    xrc   8 sky130_fd_pr__nfet_01v8 5    0.15 nrd vcas ird
     xrep  4 sky130_fd_pr__nfet_01v8 5    0.15 vss ng   nrd
     xsr   1 sky130_fd_pr__nfet_01v8 2    0.15 vss slr  ng
     xnlsr 1 sky130_fd_pr__nfet_01v8 1.71 4    vss nvd  slr
@@ -76,10 +76,10 @@ set pmos_devices {
 # res_high_po in straight segments: name, width, length, segments, ends
 # every segment adds the model's head resistance, so rref, which sets gm, stays whole
 set resistors {
-    xrref 2.85 95.6 1  ns  vss
+    xrref 2.85 95.2 1  ns  vss
     xrg   0.69 1260 14 ird vgf
     xrvf  0.69 210  3  ivc vcas
-    xrvc  0.69 256  2  ivc nvd
+    xrvc  0.69 170  2  ivc nvd
     xrgr  2.85 3    1  ird fg
     xrgs  2.85 3    1  sg  sl
 }
