@@ -37,7 +37,7 @@ The values below are from ``signoff sim signoff/kembias.toml op --corner tt`` an
      - each includes its level-shift sink (3.4 and 22 µA)
    * - Cdec, Riso
      - 40 to 50 pF, about 35 Ω
-     - 119 pF, 20 Ω
+     - 155 pF, 20 Ω
      - the impedance at and above 10 MHz at the slow corners (see below)
    * - Own current
      - about 257 µA
@@ -96,7 +96,11 @@ The 40-finger M1 has only about 145 fF of gate capacitance, and the 22 nH choke 
 gm over mismatch
 ----------------
 
-The locked rows hold every one of 30 fixed-seed samples within 19.125 to 30.625 mS. gm follows 1/R of res_high_po, so at cold_fast (ff, 0 C, resistors low) the nominal gm was 1.19 times the typical before the fourth attempt below, 29.33 mS against 24.56 mS on the extracted core, which left 4.4 % for mismatch. The largest of 30 samples lies near 2σ above the mean, so gm_mismatch_crossings needs σ(gm) under about 2.2 % at cold_fast. The sensitivity of gm to each device's threshold, times the kit's mismatch for that device, gives σ(gm) = 4.0 % at tt on the schematic. The replica against M1 is 58 % of that variance, because M1's gm moves 1.0 % for each mV of gate voltage and the replica's four fingers have σ(Vt) = 3.0 mV. The reference PMOS (13 %), the replica follower (9 %), the pair's diode side (8 %) and M1 itself (6 %) make most of the rest. The 30-sample run of ``signoff run signoff/kembias.toml`` on the extracted core gave σ(gm) = 3.5 % at tt, 4.1 % at slow and 3.1 % at cold_fast, with the largest cold_fast sample at 31.33 mS. Three attempts were made.
+The locked rows hold every one of 30 fixed-seed samples within 19.125 to 30.625 mS. The rows at cold_fast (ff, 1.98 V, 0 C, resistors and capacitors low) and hot_slow (ss, 1.62 V, 85 C, high) are the hardest, because there the corner already moves gm furthest from the typical 24.6 mS.
+
+The model (model/kembias.py, the model testbench) breaks each corner's nominal gm into the resistors and capacitors, the MOS models, the temperature and the supply, each moved alone from the typical corner on the extracted chain, and an interaction term that closes the product. Before the fourth attempt below, cold_fast sat at 29.33 mS, 1.194 times the typical, and the breakdown was +15.5 % from the passives, +0.5 % from the MOS models at 27 C, +0.4 % from 0 C at tt, +0.8 % from 1.98 V and +1.6 % of interaction, most of it ff and 0 C together. gm follows Rref to about the power −0.9, so the resistor explains +15.5 %, and the other 3.4 % came from the MOS corner, the temperature and the supply. The earlier reading, that the whole nominal followed 1/R, was wrong.
+
+The model also expands gm to second order in every matched device's threshold offset and in each matched resistor's body and head, with the step response of each from the schematic chain and the kit's own mismatch figure for the device's size, and draws 120,000 samples a corner. The replica (xrep) against M1 carries 51 to 57 % of the variance at every corner, the pair strings 12 to 17 %, the reference PMOS 10 to 14 %, the followers and shunt devices 12 to 15 %, and M1 and M2 themselves 5 to 6 %. The estimate of σ from 30 samples has a standard error of about 13 % of itself, and the largest of 30 draws lies 2.04σ above the mean with a spread of 0.50σ. The model's σ and the 30-sample rows can therefore differ by a quarter before they disagree, and one 30-sample run places its largest sample anywhere within about ±0.5 mS of the model's expected largest.
 
 .. list-table::
    :header-rows: 1
@@ -109,14 +113,12 @@ The locked rows hold every one of 30 fixed-seed samples within 19.125 to 30.625 
      - gm at cold_fast over gm at tt stays between 1.201 and 1.206, so the reference gives no lever on the cold_fast nominal
    * - 3. The replica at five fingers (own current 328 µA, beyond the 300 µA limit), to see whether current alone would do
      - 3.42 % at tt, and the largest cold_fast sample still at 31.33 mS
-   * - 4. The share of the cold_fast nominal that does not come from the resistor: the replica cascode from four to eight fingers, Rvc from 256 to 170 µm, the replica's output units from 48 to 50 and Rref from 95.6 to 95.2 µm to restore the typical gm
-     - cold_fast 28.23 mS against 24.59 mS at tt on the extracted core (1.148 of typical), own current 297.7 µA. The largest cold_fast sample is 30.90 mS (30.55 mS on the schematic, which meets the row), and the least hot_slow sample 20.40 mS
+   * - 4. The 3.4 % of the cold_fast nominal that does not come from the resistor: the replica cascode from four to eight fingers, Rvc from 256 to 170 µm, the replica's output units from 48 to 50, and Rref from 95.6 to 95.2 µm to restore the typical gm
+     - cold_fast 28.22 mS against 24.59 mS at tt on the extracted core (1.148 times the typical), own current 297.7 µA. The largest cold_fast sample is 30.90 mS (30.55 mS on the schematic, which meets the row), and the least hot_slow sample 20.40 mS. Missed by 0.28 mS.
 
-The replica alone needs about ten fingers (410 µA) to stay under 1.8 % and leave room for the other devices, so gm_mismatch_crossings is out of reach within the own-current limit. It stays in signoff/pending with its figure, and so does the project's gm_sigma row, whose 3 % budget the replica alone nearly uses at the slow corner. A netlist change also moves the fixed-seed draws between devices, so the worst sample moves by a few tenths of a mS from one netlist to the next.
+The fourth attempt measured the share of ff at 0 C with the op testbench on the schematic. The reference current times Rref, with M1's own gm/ID, moved gm by −1.2 % at ff and 0 C, and the rest came from M1's current against the replica's, which was 10.30 times at tt and 10.62 at ff and 0 C instead of 10. M2's VDS is near vdd and the replica cascode's about 0.65 V, so M2's DIBL put M1's drain 29 mV above the replica's drain at tt, 35 mV at ff and 0 C, and 63 mV at the fast corner. A replica cascode at half of M2's current density takes a lower VGS and lifts the replica's drain by about as much, and the ratio now stays within 9.88 to 9.96 over the five corners. The ff models also give M1 a gm/ID that rises with VDS (about 0.2 % for each 10 mV at cold_fast, almost none at tt), so a shorter Rvc lowers vcas by 0.14 V and M1's drain from 0.36 to 0.24 V at tt. M1 keeps 88 mV of saturation margin at the slow corner. The lower drain voltage costs about 3 % of gm at tt, which two more replica units and a 0.4 % shorter Rref give back for 8 µA of own current.
 
-The fourth attempt took the cold_fast nominal apart one factor at a time on the op testbench (schematic, before the change). Resistors and capacitors low at tt gave +15.5 %, ff at 0 C with typical passives +2.0 %, and 1.98 V +0.8 % at tt. The reference current times Rref, with M1's gm/ID, moved gm by +0.3 % at tt and 0 C and by −1.2 % at ff and 0 C. The rest came from M1's current against the replica's, which was 10.30 times at tt and 10.62 at ff and 0 C instead of 10, so +3.1 %. M2's VDS is near vdd and the replica cascode's is about 0.65 V, so M2's DIBL put M1's drain 29 mV above the replica's drain at tt, 35 mV at ff and 0 C and 63 mV at the fast corner. A replica cascode at half of M2's current density takes a lower VGS and lifts the replica's drain by about as much, and the ratio now stays within 9.88 to 9.96 over the five corners. The ff models also give M1 a gm/ID that rises with VDS (about 0.2 % for each 10 mV near 0.35 V at cold_fast, and almost none at tt), and M1's drain sits highest at the ff corners, where M2's VGS is lowest. A shorter Rvc lowers vcas by 0.14 V, and M1's drain from 0.36 to 0.24 V at tt. M1 keeps 88 mV of saturation margin at the slow corner and 100 mV at ss, 0 C and 1.62 V with low passives. With both changes, ff at 0 C with typical passives is 1.7 % below tt on the extracted core, resistors and capacitors low give +15.3 % and 1.98 V +0.9 %, and the cold_fast nominal is 1.148 times the typical. The lower drain ratio costs about 3 % of gm at tt, which two more replica units and a 0.4 % shorter Rref give back for 8 µA of own current.
-
-The nominal fell by 1.1 mS, but the draws moved with the netlist, and sample 28 of the extracted core lies 9.5 % above the cold_fast nominal (σ(gm) 3.25 % at cold_fast and 3.47 % at hot_slow over the 30 samples). The row is missed by 0.28 mS on the extracted core. The remaining supply term comes from side b of the pair, whose drains sit on vp, and from M1's drain, which follows vdd through M2's DIBL while the replica's does not. Removing either needs a new device in the reference or the replica branch.
+After the attempt, the model's breakdown of cold_fast is +15.3 % from the passives, −3.3 % from the MOS models at 27 C, +0.2 % from 0 C, +0.9 % from 1.98 V and +1.8 % of interaction, and ff at 0 C together is −1.7 %. The model's σ(gm) at cold_fast is 3.35 %, against 3.25 % from the 30 samples, and its expected largest of 30 samples is 30.15 mS with a spread of 0.48 mS. The fixed-seed run's largest, sample 28 at 30.90 mS, lies 9.5 % above the nominal and 1.6 spreads above that expectation. The draws move between devices with every netlist change, so another netlist would place it elsewhere within that spread. To keep the expected largest two spreads under 30.625 mS, σ(gm) must fall to about 2.8 % at cold_fast. The replica alone gives 2.4 % of the 3.35 %, and cutting it to the 1.5 % that this leaves needs about 2.4 times its area, ten fingers and about 250 µA more, beyond the own-current limit. The supply term left (+0.9 %) comes from side b of the pair, whose drains sit on vp, and from M1's drain, which follows vdd through M2's DIBL while the replica's does not. Removing either needs a new device in the reference or the replica branch. gm_mismatch_crossings therefore stays in signoff/pending as out of reach with its best figure, and so does the project's gm_sigma row, whose 3 % budget the replica alone nearly uses at the slow corner (model σ 4.3 % there).
 
 Saturation margin of the output mirrors
 ---------------------------------------
@@ -262,3 +264,30 @@ vpcf and vpf are held to vdd by Cpc and Cf, so their wiring to any other net let
 The extracted core's figures at each corner are in the README's results table, from ``signoff run signoff/kembias.toml`` and ``signoff run signoff/kembias_core.toml``. The core is 0.49 mm², most of it the MIM columns.
 
 Run times on this machine: ``make layout`` about 5 s, ``signoff extract signoff/kembias_core.toml kembias_core`` about 35 s, ``signoff run signoff/kembias_core.toml -j 7`` about 3 minutes (DRC in KLayout and Magic 144 s, LVS 41 s), and ``signoff run signoff/kembias.toml -j 7`` about 15 minutes, most of it the transients and the 150 mismatch samples on the extracted netlist.
+
+Planted faults
+--------------
+
+Each planted fault is a patch in tests/faults/ that ``signoff run`` applies to a copy of the project, and each must fail the row or check named beside it in the configuration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Patch
+     - Slip
+     - What it moves
+     - Caught by
+   * - cf_to_vss.patch
+     - Cf returned to vss instead of vdd
+     - supply ripple reaches the PMOS sources but not their gates
+     - ripple row
+   * - layout_centroid.patch
+     - one unit of the PMOS common-centroid array wired to the wrong output
+     - the drawn core no longer matches its schematic
+     - lvs of signoff/kembias_core.toml
+   * - rg_bypass_on.patch
+     - the PMOS half of the bypass across Rg takes window instead of windowbar, so it turns on when the start window closes and shorts Rg for good
+     - the model's gate noise density at 100 kHz from 14.2 to 55.2 nV/√Hz at tt (+289 %), the replica loop then giving 89 % of it
+     - drain_noise row, 0.052 % at tt, 0.056 % at slow and 0.053 % at cold_fast against 0.05 %
+
+The figures of the last row come from ``signoff sim signoff/kembias.toml noise_lf`` and ``model`` with the patch applied, on the extracted core. At fast (0.040 %) and hot_slow (0.049 %) the row still holds.

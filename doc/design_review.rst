@@ -1,7 +1,7 @@
 Design review
 =============
 
-The kembias architecture was reviewed before design work by reviewers who had only the specification and that document. They worked concrete cases by hand against the kit's model files and ran no simulation. A second reading of the architecture added the last two rows. Each row below gives the failing case, its severity, the fix taken, and the run that covers it. The covering rows run in ``signoff run signoff/kembias.toml`` at tt, slow, fast, cold_fast and hot_slow, and the device margins in ``signoff run signoff/kembias_headroom.toml``. The review of the first cut added the last five rows.
+The kembias architecture was reviewed before design work by reviewers who had only the specification and that document. They worked concrete cases by hand against the kit's model files and ran no simulation. A second reading of the architecture added the last two rows. Each row below gives the failing case, its severity, the fix taken, and the run that covers it. The covering rows run in ``signoff run signoff/kembias.toml`` at tt, slow, fast, cold_fast and hot_slow, and the device margins in ``signoff run signoff/kembias_headroom.toml``. The review of the first cut added the next five rows, and the review of the drawn core with the model added the last three.
 
 .. list-table::
    :header-rows: 1
@@ -63,3 +63,15 @@ The kembias architecture was reviewed before design work by reviewers who had on
      - risk of ringing at release
      - The stability_release testbench draws three quarters of each corner's own follower current off the X node. On the extracted core the margin is at least 72°.
      - stability_fvf_release row (at least 45°)
+   * - The cold_fast nominal was read as gm following 1/R. On the extracted core it was 29.33 mS, 1.194 times the typical, and the resistor gave +15.5 % of it. The MOS corner, 0 C and 1.98 V gave the other 3.4 %, at which none of the first three attempts at gm over mismatch aimed.
+     - misread analysis, risk to gm_mismatch_crossings
+     - The model breaks every corner's nominal into passives, MOS models, temperature, supply and their interaction. The fourth attempt matched the replica's drain voltage to M1's and lowered vcas, and cold_fast is now 28.22 mS, 1.148 times the typical. The fixed-seed run still misses the row by 0.28 mS, so it stays in signoff/pending with the analysis in the design notes.
+     - gm_*_pct figures of the model testbench at every corner, gm and gm_mismatch_crossings rows
+   * - The replica cascode was a copy of M2, so that M1 and the replica see one drain voltage. M2's drain sits near vdd, and its DIBL put M1's drain 29 to 63 mV above the replica's, so M1 carried 10.30 to 10.62 times the replica's current instead of 10.
+     - gm error at the ff corners
+     - The replica cascode has eight fingers, half of M2's current density, and M1's current is 9.88 to 9.96 times the replica's at the five corners. vcas is 0.14 V lower, and M1 keeps 88 mV of saturation margin at the slow corner.
+     - gm rows, sat_margin row of signoff/kembias_headroom.toml
+   * - The vcas generator's diode xdvc, which also biases the level-shift sinks, and the output follower's sink xnls give 39 % and 15 % of the 14.2 nV/√Hz at the LNA gate at 100 kHz (tt, schematic).
+     - noise margin only
+     - None taken. The model's source shares show that 97 to 99 % of the diode's gate noise takes the path through the output sink, whose current noise the output follower turns into gate voltage. The replica sink's path is filtered by Rg and Cg, and the path through vcas is under 3 %. An RC on the sinks' gate line would remove both shares, and is the repair to take if a noise row needs it. drain_noise is at most 0.020 % against 0.05 %, and the added noise figure at most 2e-5 dB.
+     - share_vcas_diode_pct, share_level_shift_sinks_pct and diode_output_sink_pct of the model testbench, drain_noise row
