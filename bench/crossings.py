@@ -253,11 +253,13 @@ def write_scratch(work, model, parameters):
     return config, headroom
 
 
-def simulate(config, benches, corners, out, jobs):
+def simulate(config, benches, corners, out, jobs, samples=0, schematic=False):
     """One signoff sim call; returns its values and the failures that it printed."""
     shutil.rmtree(out, ignore_errors=True)
     command = ["signoff", "sim", config, *benches, "--corner", ",".join(c.name for c in corners),
-               "--samples", "0", "--out", out, "-j", str(jobs)]
+               "--samples", str(samples), "--out", out, "-j", str(jobs)]
+    if schematic:
+        command.append("--schematic")
     print(" ".join(command), flush=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     output = result.stdout + result.stderr
@@ -302,7 +304,8 @@ def list_table(header, rows, widths=None):
     return lines
 
 
-def source_line():
+def source_state():
+    """The short commit and whether the circuit or testbenches have local changes."""
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                                 capture_output=True, text=True, check=True).stdout.strip()
@@ -310,6 +313,11 @@ def source_line():
                                  capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError) as error:
         raise CrossingError(f"cannot read the commit: {error}") from error
+    return commit, bool(changes)
+
+
+def source_line():
+    commit, changes = source_state()
     local = ", with local changes to the circuit or testbenches," if changes else ""
     return (f"The figures below come from ``make crossings`` at commit {commit}{local} without mismatch, "
             f"on the extracted kembias_core with kembias_mirror and kembias_pd on their schematics. "

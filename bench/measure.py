@@ -1,6 +1,7 @@
 """Figures of the kembias testbenches, computed from the raw files that the decks write."""
 
 import argparse
+import glob
 import math
 import os
 import sys
@@ -272,6 +273,89 @@ def phase_margin(frequency, gain):
     return margin, math.exp(crossing)
 
 
+def fourier_component(time, value, frequency, start, stop):
+    """Complex amplitude at frequency over [start, stop], so that value ~ Re(c exp(j w t)).
+
+    ngspice spaces its points unevenly, so the record is taken as straight between
+    points and integrated exactly against the exponential. The window must hold a whole
+    number of periods, which keeps every other such frequency out. The straight lines
+    lower a tone by sinc(f step)^2, 0.03 dB at 32 points a period, and every tone and
+    product near one frequency alike.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if len(time) != len(value) or len(time) < 2:
+        raise MeasureError("time and value differ in length or are too short")
+    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(value)):
+        raise MeasureError("record is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not rise")
+    if not frequency > 0 or not stop > start:
+        raise MeasureError("frequency or window is not positive")
+    length = stop - start
+    span = 1e-9 * length
+    if start < time[0] - span or stop > time[-1] + span:
+        raise MeasureError("the window is not inside the record")
+    periods = frequency * length
+    if abs(periods - round(periods)) > 1e-6 * max(periods, 1):
+        raise MeasureError(f"{periods:.6g} periods of {frequency:g} Hz in the window, not a whole number")
+
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop])) - start
+    level = np.interp(grid + start, time, value)
+    step = np.diff(grid)
+    if step.max() > 1 / (8 * frequency):
+        raise MeasureError("fewer than eight points a period")
+
+    rate = -2j * math.pi * frequency
+    left = np.exp(rate * grid[:-1])
+    right = np.exp(rate * grid[1:])
+    slope = np.diff(level) / step
+    segments = level[:-1] * (right - left) / rate \
+        + slope * ((step / rate - 1 / rate ** 2) * right + left / rate ** 2)
+    return complex(2 * np.sum(segments) / length)
+
+
+def two_tone_amplitudes(time, value, low, high, start, stop):
+    """Amplitudes of two tones and of their third-order products over a window."""
+    if not 0 < low < high:
+        raise MeasureError("tones must be positive and low below high")
+    frequencies = {"low": low, "high": high,
+                   "lower_product": 2 * low - high, "upper_product": 2 * high - low}
+    return {name: abs(fourier_component(time, value, frequency, start, stop))
+            for name, frequency in frequencies.items()}
+
+
+def dbm(amplitude, resistance=50.0):
+    """Power of a sine of the given peak amplitude into resistance, in dBm."""
+    if not amplitude > 0:
+        raise MeasureError("amplitude is not positive")
+    return 10 * math.log10(amplitude ** 2 / (2 * resistance) / 1e-3)
+
+
+def intercept(input_dbm, fundamental_dbm, product_dbm):
+    """Third-order intercept referred to the input, and the fitted slopes.
+
+    Lines of slope 1 and 3 are fitted through the fundamental and the product and met,
+    which is the mean over the levels of input + (fundamental - product) / 2. The free
+    least-squares slopes come back beside it, to be held to 1 and 3 by the caller.
+    """
+    level = np.asarray(input_dbm, dtype=float)
+    fundamental = np.asarray(fundamental_dbm, dtype=float)
+    product = np.asarray(product_dbm, dtype=float)
+    if not len(level) == len(fundamental) == len(product):
+        raise MeasureError("levels and powers differ in length")
+    if len(level) < 2 or np.ptp(level) == 0:
+        raise MeasureError("at least two different input levels are needed")
+    if not (np.all(np.isfinite(level)) and np.all(np.isfinite(fundamental))
+            and np.all(np.isfinite(product))):
+        raise MeasureError("a level or a power is not finite")
+    fundamental_slope = np.polyfit(level, fundamental, 1)[0]
+    product_slope = np.polyfit(level, product, 1)[0]
+    point = float(np.mean(level + (fundamental - product) / 2))
+    return point, float(fundamental_slope), float(product_slope)
+
+
 def bench_noise_rf(folder):
     data = read_raw(os.path.join(folder, "noise_rf.raw"))
     total = np.abs(data["onoise_spectrum"]) ** 2
@@ -360,6 +444,74 @@ def bench_stability_release(folder):
     return {"pm_release_deg": margin, "crossover_release_mhz": crossover / 1e6}
 
 
+def twotone_record(path, drift_db=0.5):
+    """Tone and product powers in dBm of one two-tone record, over its last whole window.
+
+    The deck writes the output voltage with the two tones, the available input power of
+    each and the window, which holds a whole number of periods of every product. A window
+    that ends half a window earlier must give the same powers within drift_db, so that
+    the start-up has died out.
+    """
+    data = read_raw(path)
+    time = data["time"]
+    output = data["rfout"]
+    low, high, level, window = (float(data[name][0]) for name in ("low", "high", "power", "window"))
+    for name in ("low", "high", "power", "window"):
+        if np.ptp(data[name]) != 0:
+            raise MeasureError(f"{path}: {name} is not constant")
+    stop = time[-1]
+    last = two_tone_amplitudes(time, output, low, high, stop - window, stop)
+    before = two_tone_amplitudes(time, output, low, high, stop - 1.5 * window, stop - window / 2)
+    powers = {name: dbm(amplitude) for name, amplitude in last.items()}
+    drift = max(abs(powers[name] - dbm(before[name])) for name in powers)
+    if drift > drift_db:
+        raise MeasureError(f"{path}: the last two windows differ by {drift:.2f} dB")
+    return {"spacing_hz": high - low, "level": level, "drift_db": drift, **powers}
+
+
+def two_tone_intercepts(records):
+    """Third-order intercept of each tone spacing, from records at several input levels.
+
+    Each side is taken on its own (the low tone with 2 low - high, the high tone with
+    2 high - low), and the side with the lower intercept is kept.
+    """
+    spacings = {}
+    for record in records:
+        spacing = round(record["spacing_hz"])
+        spacings.setdefault(spacing, []).append(record)
+    results = {}
+    for spacing, group in sorted(spacings.items()):
+        group = sorted(group, key=lambda record: record["level"])
+        level = [record["level"] for record in group]
+        sides = []
+        for tone, product in (("low", "lower_product"), ("high", "upper_product")):
+            point, tone_slope, product_slope = intercept(
+                level, [record[tone] for record in group], [record[product] for record in group])
+            sides.append({"side": product, "iip3_dbm": point, "tone_slope": tone_slope,
+                          "product_slope": product_slope})
+        worst = min(sides, key=lambda side: side["iip3_dbm"])
+        gain = group[0]["low"] - group[0]["level"]
+        results[spacing] = {"records": group, "sides": sides, "worst": worst, "gain_db": gain,
+                            "drift_db": max(record["drift_db"] for record in group)}
+    return results
+
+
+def bench_twotone(folder):
+    paths = sorted(glob.glob(os.path.join(folder, "twotone_*.raw")))
+    if not paths:
+        raise MeasureError(f"no two-tone records in {folder}")
+    results = two_tone_intercepts([twotone_record(path) for path in paths])
+    figures = {}
+    for spacing, result in results.items():
+        name = f"{spacing / 1e6:g}mhz"
+        figures[f"iip3_{name}_dbm"] = result["worst"]["iip3_dbm"]
+        figures[f"im3_slope_{name}"] = result["worst"]["product_slope"]
+        figures[f"tone_slope_{name}"] = result["worst"]["tone_slope"]
+        figures[f"gain_{name}_db"] = result["gain_db"]
+        figures[f"drift_{name}_db"] = result["drift_db"]
+    return figures
+
+
 BENCHES = {
     "noise_rf": bench_noise_rf,
     "noise_lf": bench_noise_lf,
@@ -368,6 +520,7 @@ BENCHES = {
     "pdrelease": bench_pdrelease,
     "stability": bench_stability,
     "stability_release": bench_stability_release,
+    "twotone": bench_twotone,
 }
 
 

@@ -472,3 +472,182 @@ def test_stability_release_missing_side_fails(tmp_path):
     _, node_a, _ = two_port_case(frequency)
     write_injections(tmp_path, "stability_release", frequency, node_a)
     assert measure.main(["stability_release", "--dir", str(tmp_path)]) == 1
+
+
+# two-tone spectrum
+
+def uneven_time(stop, step, seed=3):
+    """Points spread between 0.6 and 1.0 of step, as ngspice's own steps are."""
+    rng = np.random.default_rng(seed)
+    time = np.concatenate(([0.0], np.cumsum(rng.uniform(0.6 * step, step, int(stop / (0.6 * step)) + 2))))
+    return time[time <= stop]
+
+
+def test_fourier_component_amplitude_and_phase():
+    time = uneven_time(1.2e-6, 13e-12)
+    value = 0.3 * np.cos(2 * np.pi * 2.4e9 * time + 0.4) + 0.7
+    component = measure.fourier_component(time, value, 2.4e9, 0.2e-6, 0.7e-6)
+    assert abs(component) == pytest.approx(0.3, rel=5e-3)
+    assert np.angle(component) == pytest.approx(0.4, abs=1e-3)
+    sine = measure.fourier_component(time, np.sin(2 * np.pi * 2.4e9 * time), 2.4e9, 0.2e-6, 0.7e-6)
+    assert np.angle(sine) == pytest.approx(-np.pi / 2, abs=1e-3)
+
+
+def test_fourier_component_on_an_even_grid_is_exact_for_a_line():
+    time = np.linspace(0, 1e-6, 1001)
+    # a ramp of 5 over one period has a fundamental of 5 / pi, and of 5 / (2 pi) at twice the rate
+    assert abs(measure.fourier_component(time, 5 * time / 1e-6, 1e6, 0, 1e-6)) == \
+        pytest.approx(5 / np.pi, rel=1e-9)
+    assert abs(measure.fourier_component(time, 5 * time / 1e-6, 2e6, 0, 1e-6)) == \
+        pytest.approx(5 / (2 * np.pi), rel=1e-9)
+
+
+def test_two_tones_and_products_apart():
+    time = uneven_time(1.2e-6, 13e-12)
+    low, high = 2.400e9, 2.402e9
+    value = (0.2 * np.cos(2 * np.pi * low * time) + 0.1 * np.cos(2 * np.pi * high * time + 1)
+             + 2e-4 * np.cos(2 * np.pi * (2 * low - high) * time)
+             + 5e-4 * np.cos(2 * np.pi * (2 * high - low) * time + 2))
+    amplitudes = measure.two_tone_amplitudes(time, value, low, high, 0.6e-6, 1.1e-6)
+    assert amplitudes["low"] == pytest.approx(0.2, rel=5e-3)
+    assert amplitudes["high"] == pytest.approx(0.1, rel=5e-3)
+    assert amplitudes["lower_product"] == pytest.approx(2e-4, rel=2e-2)
+    assert amplitudes["upper_product"] == pytest.approx(5e-4, rel=2e-2)
+
+
+def test_two_tones_need_whole_periods_and_order():
+    time = uneven_time(1.2e-6, 13e-12)
+    value = np.cos(2 * np.pi * 2.4e9 * time)
+    with pytest.raises(measure.MeasureError):
+        measure.two_tone_amplitudes(time, value, 2.4e9, 2.402e9, 0.6e-6, 0.85e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.two_tone_amplitudes(time, value, 2.402e9, 2.4e9, 0.6e-6, 1.1e-6)
+
+
+def test_fourier_component_bad_records_fail():
+    time = uneven_time(1.2e-6, 13e-12)
+    value = np.cos(2 * np.pi * 2.4e9 * time)
+    with pytest.raises(measure.MeasureError):
+        measure.fourier_component(time, value, 2.4e9, 1.0e-6, 1.5e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.fourier_component(time[::5], value[::5], 2.4e9, 0.2e-6, 0.7e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.fourier_component(time, value[:-1], 2.4e9, 0.2e-6, 0.7e-6)
+    garbled = value.copy()
+    garbled[100] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.fourier_component(time, garbled, 2.4e9, 0.2e-6, 0.7e-6)
+
+
+def test_dbm_of_a_sine():
+    assert measure.dbm(math.sqrt(0.1)) == pytest.approx(0.0)
+    assert measure.dbm(0.02, 50) == pytest.approx(10 * math.log10(0.004))
+    assert measure.dbm(0.02, 25) == pytest.approx(10 * math.log10(0.008))
+    with pytest.raises(measure.MeasureError):
+        measure.dbm(0.0)
+
+
+# intercept
+
+def test_intercept_known_answer():
+    # a gain of 15 db and an intercept of -5 dbm put the product at 3 level + 25
+    level = np.array([-40.0, -35.0, -30.0])
+    point, fundamental_slope, product_slope = measure.intercept(level, level + 15, 3 * level + 25)
+    assert point == pytest.approx(-5.0)
+    assert fundamental_slope == pytest.approx(1.0)
+    assert product_slope == pytest.approx(3.0)
+    # a gain of 12 db and an intercept of +3 dbm
+    assert measure.intercept(level, level + 12, 3 * level + 6)[0] == pytest.approx(3.0)
+
+
+def test_intercept_sign_and_slopes():
+    level = np.array([-30.0, -40.0, -35.0])
+    point, fundamental_slope, product_slope = measure.intercept(level, level + 10, 2 * level - 20)
+    # the product is 2 level - 20 against level + 10, so they meet at level = 30
+    assert product_slope == pytest.approx(2.0)
+    assert fundamental_slope == pytest.approx(1.0)
+    assert point == pytest.approx(np.mean(level + (level + 10 - (2 * level - 20)) / 2))
+
+
+def test_intercept_bad_input_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.intercept([-30.0], [-15.0], [-75.0])
+    with pytest.raises(measure.MeasureError):
+        measure.intercept([-30.0, -30.0], [-15.0, -15.0], [-75.0, -75.0])
+    with pytest.raises(measure.MeasureError):
+        measure.intercept([-30.0, -35.0], [-15.0], [-75.0, -90.0])
+    with pytest.raises(measure.MeasureError):
+        measure.intercept([-30.0, -35.0], [-15.0, math.nan], [-75.0, -90.0])
+
+
+# two-tone records
+
+def two_tone_record(path, level, gain_db=17.0, iip3=(-8.0, -8.0), spacing=2e6, settled=True):
+    """A record of the load voltage with products placed for the given intercepts."""
+    low, high = 2.4e9, 2.4e9 + spacing
+    window = 1 / spacing
+    time = np.arange(0, 2 * window + 0.1e-6, 1 / (32 * low))
+    tone = level + gain_db
+
+    def amplitude(power):
+        return math.sqrt(2 * 50 * 1e-3 * 10 ** (power / 10))
+
+    # p3 = p1 - 2 (iip3 - pin)
+    lower, upper = (tone - 2 * (point - level) for point in iip3)
+    value = (amplitude(tone) * np.cos(2 * np.pi * low * time)
+             + amplitude(tone) * np.cos(2 * np.pi * high * time + 0.3)
+             + amplitude(lower) * np.cos(2 * np.pi * (2 * low - high) * time + 1.1)
+             + amplitude(upper) * np.cos(2 * np.pi * (2 * high - low) * time - 0.7))
+    if not settled:
+        value += amplitude(lower) * 4 * np.exp(-time / 0.3e-6) * np.cos(2 * np.pi * (2 * low - high) * time)
+    constant = np.ones_like(time)
+    write_raw(path, {"time": time, "v(rfout)": value, "low": low * constant, "high": high * constant,
+                     "power": level * constant, "window": window * constant})
+
+
+def test_twotone_record_powers(tmp_path):
+    two_tone_record(tmp_path / "twotone_2e6_-30.raw", -30.0, iip3=(-8.0, -6.0))
+    record = measure.twotone_record(str(tmp_path / "twotone_2e6_-30.raw"))
+    assert record["level"] == -30.0
+    assert record["low"] == pytest.approx(-13.0, abs=0.05)
+    assert record["high"] == pytest.approx(-13.0, abs=0.05)
+    assert record["lower_product"] == pytest.approx(-13.0 - 44.0, abs=0.05)
+    assert record["upper_product"] == pytest.approx(-13.0 - 48.0, abs=0.05)
+    assert record["drift_db"] < 0.05
+
+
+def test_twotone_record_unsettled_fails(tmp_path):
+    two_tone_record(tmp_path / "twotone_2e6_-30.raw", -30.0, settled=False)
+    with pytest.raises(measure.MeasureError):
+        measure.twotone_record(str(tmp_path / "twotone_2e6_-30.raw"))
+
+
+def test_twotone_record_missing_vector_fails(tmp_path):
+    path = tmp_path / "twotone_2e6_-30.raw"
+    time = np.linspace(0, 1e-6, 1001)
+    write_raw(path, {"time": time, "v(rfout)": np.cos(time), "low": 2.4e9 + 0 * time})
+    with pytest.raises(KeyError):
+        measure.twotone_record(str(path))
+    assert measure.main(["twotone", "--dir", str(tmp_path)]) == 1
+
+
+def test_twotone_takes_the_lower_intercept_in_both_orders(tmp_path):
+    for sides, worst in (((-8.0, -5.0), -8.0), ((-5.0, -8.0), -8.0)):
+        for level in (-40.0, -35.0, -30.0):
+            two_tone_record(tmp_path / f"twotone_10e6_{level:g}.raw", level, iip3=sides, spacing=10e6)
+            two_tone_record(tmp_path / f"twotone_20e6_{level:g}.raw", level, iip3=(-2.0, -2.0),
+                            spacing=20e6)
+        figures = measure.bench_twotone(str(tmp_path))
+        assert figures["iip3_10mhz_dbm"] == pytest.approx(worst, abs=0.05)
+        assert figures["iip3_20mhz_dbm"] == pytest.approx(-2.0, abs=0.05)
+        assert figures["im3_slope_10mhz"] == pytest.approx(3.0, abs=0.01)
+        assert figures["tone_slope_20mhz"] == pytest.approx(1.0, abs=0.01)
+        assert figures["gain_20mhz_db"] == pytest.approx(17.0, abs=0.05)
+
+
+def test_twotone_without_records_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.bench_twotone(str(tmp_path))
+    two_tone_record(tmp_path / "twotone_2e6_-30.raw", -30.0)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_twotone(str(tmp_path))
