@@ -3,11 +3,11 @@ PYTHON_EXE ?= python3
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := op noise_rf noise_lf zback ripple ramp pdrelease slowramp stability stability_release
+BENCHES := op noise_rf noise_lf zback ripple ramp pdrelease slowramp stability stability_release pdcurrent
 BENCH ?= op
 CORNER ?= tt
 
-.PHONY: setup typical sim tests layout picture signoff test lock crossings
+.PHONY: setup typical sim tests layout picture signoff test lock crossings plots linearity
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -43,3 +43,9 @@ lock:
 
 crossings:
 	$(PYTHON) bench/crossings.py -j 2
+
+plots: layout
+	$(PYTHON) bench/datasheet.py -j 2
+
+linearity:
+	$(PYTHON) bench/linearity.py -j 2

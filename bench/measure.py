@@ -447,14 +447,16 @@ def bench_stability_release(folder):
 def twotone_record(path, drift_db=0.5):
     """Tone and product powers in dBm of one two-tone record, over its last whole window.
 
-    The deck writes the output voltage with the two tones, the available input power of
-    each and the window, which holds a whole number of periods of every product. A window
-    that ends half a window earlier must give the same powers within drift_db, so that
-    the start-up has died out.
+    The deck writes the output voltage and the LNA gate voltage with the two tones, the
+    available input power of each and the window, which holds a whole number of periods of
+    every product and of the beat. A window that ends half a window earlier must give the
+    same powers within drift_db, so that the start-up has died out. The gate's component at
+    the beat frequency is what the bias feed's impedance acts on.
     """
     data = read_raw(path)
     time = data["time"]
     output = data["rfout"]
+    gate = data["xlna.g1"]
     low, high, level, window = (float(data[name][0]) for name in ("low", "high", "power", "window"))
     for name in ("low", "high", "power", "window"):
         if np.ptp(data[name]) != 0:
@@ -466,7 +468,8 @@ def twotone_record(path, drift_db=0.5):
     drift = max(abs(powers[name] - dbm(before[name])) for name in powers)
     if drift > drift_db:
         raise MeasureError(f"{path}: the last two windows differ by {drift:.2f} dB")
-    return {"spacing_hz": high - low, "level": level, "drift_db": drift, **powers}
+    beat = abs(fourier_component(time, gate, high - low, stop - window, stop))
+    return {"spacing_hz": high - low, "level": level, "drift_db": drift, "gate_beat_v": beat, **powers}
 
 
 def two_tone_intercepts(records):

@@ -27,9 +27,11 @@ def main(argv=None):
     parser.add_argument("--output", default="doc/turnon.png")
     parser.add_argument("--span", type=float, default=60.0, help="microseconds after the start")
     parser.add_argument("--netlist", default="extracted core", help="what was simulated, for the title")
+    parser.add_argument("--size", type=float, nargs=2, default=(7.5, 3.2), metavar=("WIDTH", "HEIGHT"),
+                        help="inches at 100 dpi")
     arguments = parser.parse_args(argv)
 
-    figure, axes = plt.subplots(1, 2, figsize=(7.5, 3.2), sharey=True, layout="constrained")
+    figure, axes = plt.subplots(1, 2, figsize=arguments.size, sharey=True, layout="constrained")
     for axis, (bench, label) in zip(axes, BENCHES):
         for corner in CORNERS:
             path = arguments.runs.format(bench=bench, corner=corner)

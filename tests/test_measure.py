@@ -600,9 +600,10 @@ def two_tone_record(path, level, gain_db=17.0, iip3=(-8.0, -8.0), spacing=2e6, s
              + amplitude(upper) * np.cos(2 * np.pi * (2 * high - low) * time - 0.7))
     if not settled:
         value += amplitude(lower) * 4 * np.exp(-time / 0.3e-6) * np.cos(2 * np.pi * (2 * low - high) * time)
+    gate = 0.77 + 0.01 * np.cos(2 * np.pi * low * time) + 3e-6 * np.cos(2 * np.pi * spacing * time)
     constant = np.ones_like(time)
-    write_raw(path, {"time": time, "v(rfout)": value, "low": low * constant, "high": high * constant,
-                     "power": level * constant, "window": window * constant})
+    write_raw(path, {"time": time, "v(rfout)": value, "v(xlna.g1)": gate, "low": low * constant,
+                     "high": high * constant, "power": level * constant, "window": window * constant})
 
 
 def test_twotone_record_powers(tmp_path):
@@ -614,6 +615,7 @@ def test_twotone_record_powers(tmp_path):
     assert record["lower_product"] == pytest.approx(-13.0 - 44.0, abs=0.05)
     assert record["upper_product"] == pytest.approx(-13.0 - 48.0, abs=0.05)
     assert record["drift_db"] < 0.05
+    assert record["gate_beat_v"] == pytest.approx(3e-6, rel=1e-3)
 
 
 def test_twotone_record_unsettled_fails(tmp_path):

@@ -84,6 +84,8 @@ Run the tests and the sign-off of every configuration in signoff/, then print si
 
 `make sim BENCH=ripple CORNER=slow` runs one testbench at one corner while designing. `make crossings` runs the testbenches once at the crossings of the specification's ranges and writes doc/crossings.rst.
 
+`make plots` runs the datasheet's sweeps (gm against temperature, the LNA device's size and an added source resistance, the impedance seen back from the gate, and the turn-on) and draws them into doc/ with their figures in doc/figures.rst. `make linearity` runs the two-tone testbenches at tt on the schematic and writes doc/linearity.rst. Both run outside CI on two cores.
+
 `make layout` draws kembias_core with Magic into build/layout/ (kembias_core.mag and kembias_core.gds), which every sign-off run and testbench of the core needs. `make picture` renders doc/kembias_core_layout.png from that GDS.
 
 ## Layout of the project
@@ -91,10 +93,10 @@ Run the tests and the sign-off of every configuration in signoff/, then print si
 | Folder | Contents |
 |---|---|
 | circuit/ | one SPICE subcircuit a block: kembias_ref, kembias_mirror, kembias_buffer, kembias_pd, kembias_core, kembias |
-| bench/ | ngspice testbenches, the LNA fixture (bench/lna.spice), the shared chain netlist, measure.py, which computes the figures that need the raw files, crossings.py, which writes doc/crossings.rst, and plot_turnon.py, which draws doc/turnon.png |
+| bench/ | ngspice testbenches, the LNA fixture (bench/lna.spice), the shared chain netlist, measure.py, which computes the figures that need the raw files, crossings.py, which writes doc/crossings.rst, plot_turnon.py, which draws doc/turnon.png, datasheet.py, which draws the datasheet's plots, and linearity.py, which writes doc/linearity.rst |
 | layout/ | kembias_core.tcl, the Magic script that draws the core from the kit's device generators, and picture.py, which renders the layout picture in doc/ |
 | signoff/ | the sign-off configurations (kembias of the whole chain, kembias_core of the drawn core, kembias_headroom of the device margins), the locked limits (copied unchanged from the lock) and the pending list |
 | tests/ | pytest tests of measure.py and crossings.py, with their inputs in tests/cases, and the planted faults in tests/faults |
-| doc/ | design review table, design notes, the crossings table, and the layout and turn-on pictures |
+| doc/ | design review table, design notes, the crossings table, the datasheet's figures and plots, the linearity runs, and the layout and turn-on pictures |
 
 The LNA fixture is part of every testbench and of no block. Its M1 is 40 fingers of nfet_01v8 at 5 µm by 0.15 µm with a 0.6 pF gate-source capacitor, an inductively degenerated input match (Lg 5.2 nH, Ls 1.1 nH), a 22 nH choke, an LC output match, and Q = 15 loss resistors on every inductor at every frequency.
