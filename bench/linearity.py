@@ -116,11 +116,16 @@ def finding(results):
                      f"feeding the gate and {theirs:.2f} dBm with the passive feed, "
                      f"{ours - theirs:+.2f} dB apart.")
     largest = max(abs(difference) for difference in differences)
+    gate = max(record["gate_beat_v"] for result in [*active.values(), *passive.values()]
+               for record in result["records"])
     if largest < 0.5:
-        lines.append(f"The feed moves the intercept by at most {largest:.2f} dB, so in this "
-                     "fixture the impedance of the bias feed at the tone spacing has no measurable "
-                     "effect on the LNA's third-order intercept. These runs give no evidence that "
-                     "the low-impedance buffer improves the LNA's linearity at these levels.")
+        amount = "less than 0.01 dB" if largest < 0.01 else f"at most {largest:.2f} dB"
+        lines.append(f"The feed moves the intercept by {amount}, so in this fixture the "
+                     "impedance of the bias feed at the tone spacing has no measurable effect on "
+                     "the LNA's third-order intercept. The gate voltage at the tone spacing stays "
+                     f"under {gate * 1e6:.2g} µV with either feed, which is too little to add to "
+                     "the third-order products. These runs give no evidence that the "
+                     "low-impedance buffer improves the LNA's linearity at these levels.")
     else:
         better = "kembias" if max(differences, key=abs) > 0 else "the passive feed"
         lines.append(f"The feed moves the intercept by up to {largest:.2f} dB, in favour of {better}.")

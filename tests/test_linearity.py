@@ -11,9 +11,10 @@ def side(iip3, tone_slope=1.0, product_slope=3.0):
     return {"iip3_dbm": iip3, "tone_slope": tone_slope, "product_slope": product_slope}
 
 
-def result(lower, upper):
+def result(lower, upper, gate=0.5e-6):
     sides = [lower, upper]
-    return {"sides": sides, "worst": min(sides, key=lambda entry: entry["iip3_dbm"])}
+    return {"sides": sides, "worst": min(sides, key=lambda entry: entry["iip3_dbm"]),
+            "records": [{"gate_beat_v": gate}, {"gate_beat_v": gate / 2}]}
 
 
 def feeds(active, passive):
@@ -41,7 +42,9 @@ def test_finding_names_the_better_feed_in_both_orders():
 def test_finding_of_equal_feeds():
     text = " ".join(linearity.finding(feeds(-8.60, -8.62)))
     assert "at most 0.02 dB" in text
+    assert "under 0.5 µV" in text
     assert "in favour" not in text
+    assert "less than 0.01 dB" in " ".join(linearity.finding(feeds(-8.600, -8.605)))
 
 
 def test_results_of_a_missing_run_fail(tmp_path):
