@@ -15,6 +15,7 @@ from dataclasses import dataclass, field
 from typing import Callable
 
 import matplotlib
+import matplotlib.ticker
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
@@ -159,7 +160,7 @@ def draw_temperature(plot, folders, values):
     axis.set_ylabel("LNA device gm (mS)", fontsize=8)
     axis.legend(fontsize=8)
     caption(figure, plot)
-    note = "At 1.8 V with typical resistors and capacitors."
+    note = "Each process runs at 1.8 V with typical resistors and capacitors."
     return figure, [Table(["Temperature (C)", "tt (mS)", "ss (mS)", "ff (mS)"], rows, note)]
 
 
@@ -215,10 +216,12 @@ def draw_zback(plot, folders, values):
     axis.set_xlabel("frequency (MHz)", fontsize=8)
     axis.set_ylabel("|Z| seen back from the LNA gate (ohm)", fontsize=8)
     axis.set_xlim(1, 100)
+    axis.xaxis.set_major_formatter(matplotlib.ticker.FormatStrFormatter("%g"))
     axis.legend(fontsize=8)
     caption(figure, plot)
     return figure, [Table(["Corner", "At 10 MHz (Ω)", "Peak (Ω)", "Peak at (MHz)"], rows,
-                          "The dashed line is the specification's 100 Ω at 10 MHz.")]
+                          "The dashed line is the specification's 100 Ω at 10 MHz. The peak is "
+                          "the largest value from 1 to 100 MHz, as the z_back_peak row takes it.")]
 
 
 def draw_turnon(plot, folders, values):
@@ -237,7 +240,9 @@ def draw_turnon(plot, folders, values):
             except (measure.MeasureError, KeyError) as error:
                 raise DatasheetError(f"{bench} at {corner}: {error!r}") from error
             rows.append([bench, corner, f"{figures['settle_us']:.1f}", f"{figures['overshoot_pct']:.3f}"])
-    return None, [Table(["Testbench", "Corner", "Settling to 1 % (µs)", "Overshoot (%)"], rows)]
+    return None, [Table(["Testbench", "Corner", "Settling to 1 % (µs)", "Overshoot (%)"], rows,
+                        "Settling and overshoot are taken as the settle_ramp and settle_pd rows "
+                        "take them, from the start of the ramp or the release.")]
 
 
 PLOTS = [
@@ -277,7 +282,7 @@ def write_doc(path, drawn, commit):
     for plot, tables in drawn:
         lines += [plot.title, "-" * len(plot.title), "",
                   f".. image:: {plot.name}.png", "",
-                  f"Simulated on the {plot.netlist}.", ""]
+                  f"The runs simulate the {plot.netlist}.", ""]
         for table in tables:
             lines += table_lines(table) + [""]
     with open(path, "w") as handle:
