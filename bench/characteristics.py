@@ -11,6 +11,7 @@ import csv
 import json
 import math
 import os
+import re
 import subprocess
 import sys
 import tomllib
@@ -110,13 +111,14 @@ def read_values(path):
     for number, fields in enumerate(lines[1:], start=2):
         if len(fields) < 3:
             raise CharacteristicsError(f"{path}:{number}: short line")
-        where = fields[1].split()
+        place, _, statistic = fields[1].partition(", ")
+        where = place.split()
         if not where or where[0] not in CORNERS:
             raise CharacteristicsError(f"{path}:{number}: unknown place {fields[1]!r}")
         sample = None
-        if len(where) == 3 and where[1] == "sample":
+        if len(where) == 3 and where[1] == "sample" and where[2].isdigit() and not statistic:
             sample = int(where[2])
-        elif len(where) != 1:
+        elif len(where) != 1 or (statistic and " of " not in statistic):
             raise CharacteristicsError(f"{path}:{number}: unknown place {fields[1]!r}")
         try:
             value = float(fields[2])
@@ -181,15 +183,22 @@ def summary(row, values):
 
 
 def status(row, report):
-    """The spec check's word on a row: met, missed, or its stretch and pending forms."""
-    items = report.get("checks", {}).get("spec", {}).get("items", [])
-    for item in items:
+    """The run's word on a row: met, missed and pending, or a stretch row's note."""
+    spec = report.get("checks", {}).get("spec", {})
+    if row.get("stretch"):
+        for note in spec.get("notes", []):
+            match = re.match(rf"stretch row {re.escape(row['name'])}, (\w+)", note)
+            if match:
+                word = match.group(1)
+                return "reported" if word == "measured" else f"stretch, {word}"
+        raise CharacteristicsError(f"the report has no note on stretch row {row['name']}")
+    for item in spec.get("items", []):
         if item.get("name") == row["name"]:
-            word = {"pass": "met", "fail": "missed", "pending": "missed, pending"}.get(
-                item.get("status"), item.get("status", "unknown"))
-            if row.get("stretch"):
-                return "reported" if "min" not in row and "max" not in row else f"stretch, {word}"
-            return word
+            if item.get("status") == "pass":
+                return "met"
+            if item.get("status") == "fail":
+                return "missed, pending" if item.get("pending") else "missed"
+            raise CharacteristicsError(f"row {row['name']} has status {item.get('status')!r}")
     raise CharacteristicsError(f"the report has no item for row {row['name']}")
 
 
@@ -256,15 +265,18 @@ def write(runs, output):
             place = "every corner" if corners == CORNERS else ", ".join(corners)
             samples = f", {row['samples']} samples" if row.get("samples") else ""
             statistic = f" ({row['statistic']})" if row.get("statistic") else ""
+            source = netlist
+            if row["figure"].startswith("model."):
+                source = "model against the chain's .noise on the " + netlist
             table.append([row["name"] + statistic, row.get("about", ""), limit_text(row),
                           number(least), number(typical), number(greatest), row.get("unit", ""),
                           status(row, report),
-                          f"{netlist}, ``signoff run signoff/{name}.toml``, {place}{samples}"])
+                          f"{source}, ``signoff run signoff/{name}.toml``, {place}{samples}"])
     parts += ["Electrical characteristics", "--------------------------", "",
               "Least, typical (tt) and greatest value of each row over the five corners and, "
               "where a row names samples, every mismatch sample. A row judged over samples "
-              "alone gives the mean of its tt samples as typical. A row with a statistic is "
-              "printed here from its samples' values, without the statistic.", "",
+              "alone gives the mean of its tt samples as typical, and a row with a statistic "
+              "gives that statistic at each corner.", "",
               list_table(["Row", "Parameter", "Limit", "Min", "Typ", "Max", "Unit", "Status",
                           "Source"], table, [10, 22, 9, 7, 7, 7, 5, 8, 25])]
 
