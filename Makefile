@@ -7,7 +7,7 @@ BENCHES := op noise_rf noise_lf zback ripple ramp pdrelease slowramp stability s
 BENCH ?= op
 CORNER ?= tt
 
-.PHONY: setup typical sim tests layout picture signoff test lock crossings plots linearity
+.PHONY: setup typical sim tests layout picture signoff test lock crossings plots linearity characteristics
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -49,3 +49,6 @@ plots: layout
 
 linearity:
 	$(PYTHON) bench/linearity.py -j 2
+
+characteristics:
+	$(PYTHON) bench/characteristics.py

@@ -1,4 +1,4 @@
-"""Write doc/characteristics.rst, the datasheet's tables, from the last signoff run of each configuration.
+"""Write doc/characteristics.rst and the model's plots from the last signoff run of each configuration.
 
     signoff run signoff/kembias.toml
     signoff run signoff/kembias_core.toml
@@ -8,6 +8,7 @@
 
 import argparse
 import csv
+import hashlib
 import json
 import math
 import os
@@ -16,9 +17,19 @@ import subprocess
 import sys
 import tomllib
 
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 DOC = "doc/characteristics.rst"
+NOISE_PLOT = "doc/gate_noise.png"
+POPULATION_PLOT = "doc/gm_population.png"
 CORNERS = ["tt", "slow", "fast", "cold_fast", "hot_slow"]
+COLOURS = {"tt": "k", "slow": "tab:blue", "fast": "tab:red", "cold_fast": "tab:purple",
+           "hot_slow": "tab:orange"}
+SOURCE = "extracted core, signoff run signoff/kembias.toml"
 
 # configuration, the limits files whose rows it judges, and what it simulates
 CONFIGS = [
@@ -237,26 +248,96 @@ def corner_table(records, figures, unit_column=True):
     return list_table(header, rows)
 
 
-def commit():
+def plot_noise(records, output):
+    figure, axis = plt.subplots(figsize=(6.0, 4.0), layout="constrained")
+    for corner in ("tt", "slow", "fast"):
+        record = records[corner]
+        frequency = np.asarray(record["frequency_hz"])
+        axis.loglog(frequency, np.asarray(record["gate_chain_v"]) * 1e9, linewidth=1,
+                    color=COLOURS[corner], label=f"{corner}, chain .noise")
+        axis.loglog(frequency, np.asarray(record["gate_model_v"]) * 1e9, linestyle="none",
+                    marker="o", markersize=3, color=COLOURS[corner], label=f"{corner}, model")
+    axis.set_xlabel("frequency (Hz)", fontsize=8)
+    axis.set_ylabel("bias-chain noise at the LNA gate (nV/√Hz)", fontsize=8)
+    axis.grid(linewidth=0.3, which="both")
+    axis.tick_params(labelsize=8)
+    axis.legend(fontsize=7)
+    figure.suptitle(SOURCE, fontsize=7, color="0.4")
+    figure.savefig(output, dpi=100)
+    plt.close(figure)
+
+
+def plot_population(records, values, limits, output):
+    figure, axes = plt.subplots(1, 2, figsize=(6.0, 4.0), layout="constrained", sharey=True)
+    for axis, corner in zip(axes, ("cold_fast", "hot_slow")):
+        record = records[corner]
+        counts = np.asarray(record["gm_histogram"], dtype=float)
+        edges = np.asarray(record["gm_histogram_edges"])
+        density = counts / counts.sum() / np.diff(edges)
+        axis.stairs(density, edges, color="0.3", label="model, 120,000 draws")
+        samples = [value for place, sample, value in values.get("gm_mismatch_crossings", [])
+                   if place == corner and sample is not None]
+        if len(samples) != 30:
+            raise CharacteristicsError(f"{len(samples)} samples of gm at {corner}, not 30")
+        axis.plot(samples, np.full(len(samples), density.max() * 0.05), "|", markersize=12,
+                  color=COLOURS[corner], label="30 samples, extracted")
+        for limit in limits:
+            axis.axvline(limit, color="0.5", linestyle="--", linewidth=0.8)
+        axis.set_title(corner, fontsize=9)
+        axis.set_xlabel("LNA device gm (mS)", fontsize=8)
+        axis.grid(linewidth=0.3)
+        axis.tick_params(labelsize=8)
+    axes[0].set_ylabel("probability density (1/mS)", fontsize=8)
+    axes[0].legend(fontsize=7, loc="upper left")
+    figure.suptitle(SOURCE + ", model and op testbenches", fontsize=7, color="0.4")
+    figure.savefig(output, dpi=100)
+    plt.close(figure)
+
+
+def source_state(reports):
+    """The commit whose sources the runs simulated.
+
+    Every input that a report lists must equal the file now in the tree, so that the
+    tables never describe older sources than the commit they name. The layout script, the
+    model and the testbenches' scripts count as inputs too.
+    """
+    inputs = {"layout", "model", "bench"}
+    for report in reports:
+        for path, digest in report.get("inputs", {}).items():
+            full = os.path.normpath(os.path.join(ROOT, path))
+            # built files are remade from the layout script, which the status below covers
+            if os.path.relpath(full, ROOT).startswith("build" + os.sep):
+                continue
+            try:
+                with open(full, "rb") as handle:
+                    found = hashlib.sha256(handle.read()).hexdigest()
+            except OSError as error:
+                raise CharacteristicsError(f"cannot read the run's input {path}: {error}") from error
+            if found != digest:
+                raise CharacteristicsError(f"{path} changed after the run")
+            inputs.add(os.path.relpath(full, ROOT))
+    if len(inputs) == 3:
+        raise CharacteristicsError("the reports list no inputs")
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, check=True,
                               capture_output=True, text=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                               cwd=ROOT, check=True, capture_output=True, text=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--", *sorted(inputs)],
+                                 cwd=ROOT, check=True, capture_output=True, text=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError) as error:
         raise CharacteristicsError(f"cannot read the commit: {error}") from error
-    return head + (" with uncommitted changes" if dirty else "")
+    return head + (" with uncommitted changes to the simulated files" if changed else "")
 
 
 def write(runs, output):
-    parts = [f".. generated by python3 bench/characteristics.py from the signoff runs of {commit()}, "
-             "do not edit", ""]
+    reports = {name: read_report(os.path.join(runs, name, "report.json")) for name, _, _ in CONFIGS}
+    parts = [".. generated by python3 bench/characteristics.py from the signoff runs of the sources "
+             f"at commit {source_state(reports.values())}, do not edit", ""]
 
     table = []
     for name, files, netlist in CONFIGS:
         folder = os.path.join(runs, name)
         values = read_values(os.path.join(folder, "spec", "values.csv"))
-        report = read_report(os.path.join(folder, "report.json"))
+        report = reports[name]
         for row in read_rows(files):
             found = summary(row, values)
             if found is None:
@@ -280,7 +361,7 @@ def write(runs, output):
               list_table(["Row", "Parameter", "Limit", "Min", "Typ", "Max", "Unit", "Status",
                           "Source"], table, [10, 22, 9, 7, 7, 7, 5, 8, 25])]
 
-    core = read_report(os.path.join(runs, "kembias_core", "report.json"))
+    core = reports["kembias_core"]
     area = core.get("figures", {}).get("kembias_core.area_um2")
     if area is None:
         raise CharacteristicsError("the kembias_core report has no area")
@@ -288,6 +369,13 @@ def write(runs, output):
               "signoff/kembias_core.toml``, lvs).", ""]
 
     records = model_records(os.path.join(runs, "kembias"))
+    values = read_values(os.path.join(runs, "kembias", "spec", "values.csv"))
+    window = [row for row in read_rows(CONFIGS[0][1]) if row["name"] == "gm_mismatch_crossings"]
+    if len(window) != 1:
+        raise CharacteristicsError("no single gm_mismatch_crossings row")
+    plot_noise(records, os.path.join(ROOT, NOISE_PLOT))
+    plot_population(records, values, [window[0]["min"], window[0]["max"]],
+                    os.path.join(ROOT, POPULATION_PLOT))
     parts += ["Model", "-----", "",
               "Figures of the model testbench at each corner, from ``signoff run "
               "signoff/kembias.toml``. The chain's density is the .noise run of the whole "

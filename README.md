@@ -2,7 +2,7 @@
 
 kembias is the gate-bias generator for the common-source device of a 2.4 GHz receive LNA in SKY130, for the radio of a wearable medical patch. It holds the transconductance of the LNA device within 25 % of its typical value over process, supply (1.62 to 1.98 V), temperature (0 to 85 C) and mismatch without trim, and it adds almost nothing to the LNA's noise figure.
 
-The bias is active and low-impedance. A replica of the LNA device, four of its own 5 µm by 0.15 µm fingers under a copy of its cascode, is held at a copy of the reference current by a small replica flipped-voltage follower (FVF). The replica's loop node is filtered by Rg and Cg and drives an output FVF, a scaled copy of the replica follower, which feeds the cold end of the LNA's bias choke through Riso and a decoupling capacitor Cdec. The current comes from a self-biased constant-gm beta multiplier on res_high_po, so the LNA device's gm follows 1/R of one resistor. It reaches the replica and the followers through a cascoded PMOS mirror whose gate line is filtered by Rf (res_high_po) and Cf (cap_mim_m3_1, returned to vdd). A start window in the power-down block bypasses both filters during power-up and after power-down release.
+The bias is active and low-impedance. A replica of the LNA device, four of its own 5 µm by 0.15 µm fingers under a cascode of the same finger at half of M2's current density, is held at a copy of the reference current by a small replica flipped-voltage follower (FVF). The replica's loop node is filtered by Rg and Cg and drives an output FVF, a scaled copy of the replica follower, which feeds the cold end of the LNA's bias choke through Riso and a decoupling capacitor Cdec. The current comes from a self-biased constant-gm beta multiplier on res_high_po, so the LNA device's gm follows 1/R of one resistor. It reaches the replica and the followers through a cascoded PMOS mirror whose gate line is filtered by Rf (res_high_po) and Cf (cap_mim_m3_1, returned to vdd). A start window in the power-down block bypasses both filters during power-up and after power-down release.
 
 ```
  vdd ──┬───────────────────────────┬──────────────────────────────────┐
@@ -34,39 +34,41 @@ The bias is active and low-impedance. A replica of the LNA device, four of its o
 
 ## Results
 
-kembias_core is drawn (layout/kembias_core.tcl) and every figure of the specification's rows below comes from `signoff run signoff/kembias.toml`, which simulates the core's extraction with kembias_mirror and kembias_pd on their schematics. No figure comes from a model. The drawn core itself is judged by `signoff run signoff/kembias_core.toml`: zero DRC errors in KLayout and Magic, an LVS match, and gm on its extraction at every corner (24.56, 21.93, 28.06, 29.33 and 21.59 mS). The device margins come from `signoff run signoff/kembias_headroom.toml` on the schematic, because an extracted netlist renames every device. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, resistors and capacitors high), fast (ff, 1.98 V, 85 C, both low), cold_fast (ff, 1.98 V, 0 C, both low) and hot_slow (ss, 1.62 V, 85 C, both high).
+kembias_core is drawn (layout/kembias_core.tcl), and every figure of the specification's rows below comes from `signoff run signoff/kembias.toml`, which simulates the core's extraction with kembias_mirror and kembias_pd on their schematics. The model row alone comes from the model (model/kembias.py), compared with the chain's .noise on the same extraction. The drawn core itself is judged by `signoff run signoff/kembias_core.toml`: zero DRC errors in KLayout and Magic, an LVS match, and gm on its extraction at every corner (24.59, 21.70, 26.95, 28.22 and 21.57 mS). The device margins come from `signoff run signoff/kembias_headroom.toml` on the schematic, because an extracted netlist renames every device. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, resistors and capacitors high), fast (ff, 1.98 V, 85 C, both low), cold_fast (ff, 1.98 V, 0 C, both low) and hot_slow (ss, 1.62 V, 85 C, both high). The datasheet, doc/datasheet.rst, gives every row with its minimum, typical and maximum, the model's figures, the curves and the caveats.
 
 | Row | Limit | tt | slow | fast | cold_fast | hot_slow | Status |
 |---|---|---|---|---|---|---|---|
-| gm_typical (mS) | 24.5 to 25.5 | 24.56 | | | | | met |
-| gm (mS) | 19.125 to 30.625 | 24.56 | 21.93 | 28.06 | 29.33 | 21.59 | met |
-| gm_mismatch, 30 samples (mS) | 19.125 to 30.625 | 22.99 to 26.37 | 20.27 to 23.83 | 26.76 to 29.54 | | | met |
-| gm_mismatch_crossings, 30 samples (mS) | 19.125 to 30.625 | | | | 27.59 to 31.33 | 20.26 to 23.16 | missed at cold_fast, out of reach |
-| gm_stretch (mS) | 21.675 to 28.175 | 24.56 | 21.93 | 28.06 | 29.33 | 21.59 | stretch, missed at cold_fast and hot_slow |
-| nf_added (dB) | at most 0.15 | 1.0e-5 | 9.1e-6 | 1.3e-5 | 1.2e-5 | 9.5e-6 | met, and the 0.08 dB stretch |
-| nf_choke (dB) | reported | 0.084 | 0.078 | 0.089 | 0.093 | 0.077 | reported |
-| drain_noise (%) | at most 0.05 | 0.018 | 0.019 | 0.015 | 0.020 | 0.017 | met |
-| z_back (ohm) | at most 100 | 74.3 | 80.2 | 66.4 | 66.7 | 80.4 | met |
-| ripple (%) | under 0.1 | 0.0071 | 0.033 | 0.026 | 0.018 | 0.027 | met |
-| settle_ramp (µs) | at most 200 | 31.9 | 51.8 | 24.1 | 24.6 | 41.9 | met |
-| settle_pd (µs) | at most 200 | 24.1 | 44.0 | 16.5 | 16.7 | 34.3 | met |
-| current (µA) | at most 300 at tt | 289.5 | | | | | met |
-| startup, gm after 1 ms ramp (mS) | 19.125 to 30.625 | 24.56 | 21.93 | 28.06 | 29.33 | 21.59 | met |
-| stability_fvf (deg) | at least 45 | 78.2 | 80.8 | 75.8 | 75.6 | 79.4 | met |
-| stability_replica (deg) | at least 45 | 89.3 | 89.3 | 90.0 | 89.6 | 89.4 | met |
-| model (%) | at most 10 | | | | | | not built |
+| gm_typical (mS) | 24.5 to 25.5 | 24.59 | | | | | met |
+| gm (mS) | 19.125 to 30.625 | 24.59 | 21.70 | 26.95 | 28.22 | 21.57 | met |
+| gm_mismatch, 30 samples (mS) | 19.125 to 30.625 | 23.26 to 27.26 | 20.20 to 24.30 | 25.91 to 28.86 | | | met |
+| gm_mismatch_crossings, 30 samples (mS) | 19.125 to 30.625 | | | | 26.84 to 30.90 | 20.40 to 23.79 | missed at cold_fast, out of reach |
+| gm_stretch (mS) | 21.675 to 28.175 | 24.59 | 21.70 | 26.95 | 28.22 | 21.57 | stretch, missed at cold_fast and hot_slow |
+| nf_added (dB) | at most 0.15 | 1.7e-5 | 1.7e-5 | 2.0e-5 | 1.8e-5 | 1.8e-5 | met, and the 0.08 dB stretch |
+| nf_choke (dB) | reported | 0.083 | 0.077 | 0.086 | 0.090 | 0.076 | reported |
+| drain_noise (%) | at most 0.05 | 0.018 | 0.019 | 0.015 | 0.019 | 0.017 | met |
+| z_back (ohm) | at most 100 | 74.6 | 80.3 | 66.8 | 67.2 | 80.5 | met |
+| ripple (%) | under 0.1 | 0.0008 | 0.019 | 0.030 | 0.027 | 0.019 | met |
+| settle_ramp (µs) | at most 200 | 32.3 | 52.6 | 24.3 | 24.8 | 42.6 | met |
+| settle_pd (µs) | at most 200 | 24.5 | 44.9 | 16.7 | 17.0 | 35.0 | met |
+| current (µA) | at most 300 at tt | 297.7 | | | | | met |
+| startup, gm after 1 ms ramp (mS) | 19.125 to 30.625 | 24.59 | 21.70 | 26.95 | 28.22 | 21.57 | met |
+| stability_fvf (deg) | at least 45 | 78.7 | 81.2 | 76.5 | 76.3 | 79.6 | met |
+| stability_replica (deg) | at least 45 | 89.2 | 89.3 | 89.8 | 89.5 | 89.3 | met |
+| model, gate noise at 100 kHz against the chain (%) | at most 10 | 0.084 | 0.063 | 0.12 | 0.11 | 0.065 | met (model) |
 
 The project's own rows:
 
 | Row | Limit | tt | slow | fast | cold_fast | hot_slow | Status |
 |---|---|---|---|---|---|---|---|
-| gm_sigma, σ/mean over 30 samples | at most 0.03 | 0.035 | 0.041 | 0.024 | | | missed at tt and slow, out of reach |
-| z_back_peak, 1 to 100 MHz (ohm) | at most 100 | 76.0 | 85.6 | 66.5 | 66.9 | 84.7 | stretch, met |
-| stability_fvf_release, a quarter of the follower current (deg) | at least 45 | 84.7 | 88.4 | 71.9 | 73.8 | 86.5 | met |
-| sat_margin, least vds − vdsat (mV), schematic | at least 50 | 83.9 | 62.1 | 56.2 | 87.7 | 78.3 | met |
+| gm_sigma, σ/mean over 30 samples | at most 0.03 | 0.037 | 0.041 | 0.025 | | | missed at tt and slow, out of reach |
+| z_back_peak, 1 to 100 MHz (ohm) | at most 100 | 76.4 | 86.1 | 67.1 | 67.5 | 85.0 | stretch, met |
+| stability_fvf_release, a quarter of the follower current (deg) | at least 45 | 86.8 | 89.2 | 76.0 | 77.8 | 87.6 | met |
+| pd_current, own current with pd asserted (nA) | reported | 855 | 519 | 1587 | 1319 | 556 | reported |
+| pd_lna_current, LNA current with pd asserted (nA) | reported | 0.029 | 0.0039 | 0.83 | 0.020 | 0.31 | reported |
+| sat_margin, least vds − vdsat (mV), schematic | at least 50 | 76.4 | 56.8 | 56.1 | 87.8 | 76.0 | met |
 | injector current once running (nA), schematic | at most 1 | under 1e-12 | under 1e-12 | under 1e-12 | under 1e-12 | under 1e-12 | met |
 
-The ramp and pdrelease testbenches also print the overshoot of the LNA current at turn-on, at most 0.1 % at every corner (doc/turnon.png). gm_mismatch_crossings and gm_sigma are out of reach within the 300 µA own-current limit, because the replica against M1 alone takes most of the mismatch budget. The attempts and the analysis are in doc/design_notes.rst (gm over mismatch). The crossings of the specification's ranges and the tracking of gm against the reference resistor are in doc/crossings.rst, written by `make crossings` outside CI.
+The ramp and pdrelease testbenches also print the overshoot of the LNA current at turn-on (doc/turnon.png). The model testbench prints, at each corner, the gate noise by named source, gm's breakdown into the corner's resistors and capacitors, MOS models, temperature and supply, σ(gm) over a population of 120,000 mismatch draws with the expected largest and smallest of 30 samples, and the noise figure that the chain adds at 2.4 GHz against Cdec and the choke's Q. gm_mismatch_crossings and gm_sigma are out of reach within the 300 µA own-current limit. The model expects the largest of 30 cold_fast samples at 30.15 mS with a spread of 0.48 mS, and the fixed-seed run's largest is 30.90 mS. Holding it under 30.625 mS needs σ(gm) near 2.8 %, and the replica against M1 alone takes 2.4 % of the 3.3 % at cold_fast. The four attempts and the analysis are in doc/design_notes.rst (gm over mismatch). The crossings of the specification's ranges and the tracking of gm against the reference resistor are in doc/crossings.rst, written by `make crossings` outside CI before the fourth attempt.
 
 The list of what is not met or not built yet is signoff/pending, which CI prints. Only a last line of SIGNOFF PASS from signoff means signed off, and this design is not signed off yet.
 
@@ -84,7 +86,7 @@ Run the tests and the sign-off of every configuration in signoff/, then print si
 
 `make sim BENCH=ripple CORNER=slow` runs one testbench at one corner while designing. `make crossings` runs the testbenches once at the crossings of the specification's ranges and writes doc/crossings.rst.
 
-`make plots` runs the datasheet's sweeps (gm against temperature, the LNA device's size and an added source resistance, the impedance seen back from the gate, and the turn-on) and draws them into doc/ with their figures in doc/figures.rst. `make linearity` runs the two-tone testbenches at tt on the schematic and writes doc/linearity.rst. Both run outside CI on two cores.
+`make characteristics` writes doc/characteristics.rst, the datasheet's tables, and the model's two plots (doc/gate_noise.png and doc/gm_population.png) from the last `signoff run` of each configuration in build/signoff/. `make plots` runs the datasheet's sweeps (gm against temperature, the LNA device's size and an added source resistance, the impedance seen back from the gate, and the turn-on) and draws them into doc/ with their figures in doc/figures.rst. `make linearity` runs the two-tone testbenches at tt on the schematic and writes doc/linearity.rst. `make plots` and `make linearity` run outside CI on two cores.
 
 `make layout` draws kembias_core with Magic into build/layout/ (kembias_core.mag and kembias_core.gds), which every sign-off run and testbench of the core needs. `make picture` renders doc/kembias_core_layout.png from that GDS.
 
@@ -93,10 +95,11 @@ Run the tests and the sign-off of every configuration in signoff/, then print si
 | Folder | Contents |
 |---|---|
 | circuit/ | one SPICE subcircuit a block: kembias_ref, kembias_mirror, kembias_buffer, kembias_pd, kembias_core, kembias |
-| bench/ | ngspice testbenches, the LNA fixture (bench/lna.spice), the shared chain netlist, measure.py, which computes the figures that need the raw files, crossings.py, which writes doc/crossings.rst, plot_turnon.py, which draws doc/turnon.png, datasheet.py, which draws the datasheet's plots, and linearity.py, which writes doc/linearity.rst |
+| model/ | kembias.py, the model of the gate noise and of gm over corners and mismatch, which the model testbench runs at each corner |
+| bench/ | ngspice testbenches, the LNA fixture (bench/lna.spice), the shared chain netlist, measure.py, which computes the figures that need the raw files, crossings.py, which writes doc/crossings.rst, plot_turnon.py, which draws doc/turnon.png, datasheet.py, which draws the datasheet's plots, linearity.py, which writes doc/linearity.rst, and characteristics.py, which writes doc/characteristics.rst |
 | layout/ | kembias_core.tcl, the Magic script that draws the core from the kit's device generators, and picture.py, which renders the layout picture in doc/ |
 | signoff/ | the sign-off configurations (kembias of the whole chain, kembias_core of the drawn core, kembias_headroom of the device margins), the locked limits (copied unchanged from the lock) and the pending list |
-| tests/ | pytest tests of measure.py and crossings.py, with their inputs in tests/cases, and the planted faults in tests/faults |
-| doc/ | design review table, design notes, the crossings table, the datasheet's figures and plots, the linearity runs, and the layout and turn-on pictures |
+| tests/ | pytest tests of measure.py, crossings.py, the linearity figures and the model, with their inputs in tests/cases, and the planted faults in tests/faults |
+| doc/ | the datasheet with its generated tables, figures and plots, the linearity runs, design review table, design notes, the crossings table, and the layout picture |
 
 The LNA fixture is part of every testbench and of no block. Its M1 is 40 fingers of nfet_01v8 at 5 µm by 0.15 µm with a 0.6 pF gate-source capacitor, an inductively degenerated input match (Lg 5.2 nH, Ls 1.1 nH), a 22 nH choke, an LC output match, and Q = 15 loss resistors on every inductor at every frequency.
