@@ -7,10 +7,8 @@
 """
 
 import argparse
-import csv
 import hashlib
 import json
-import math
 import os
 import re
 import subprocess
@@ -21,6 +19,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+
+import crossings  # noqa: E402
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 DOC = "doc/characteristics.rst"
@@ -112,32 +112,21 @@ def read_rows(paths):
 def read_values(path):
     """Figures of a values.csv: {row: [(corner, sample or None, value)]}."""
     try:
-        with open(path, newline="") as handle:
-            lines = list(csv.reader(handle))
-    except OSError as error:
-        raise CharacteristicsError(f"cannot read {path}: {error}") from error
-    if not lines or lines[0][:3] != ["row", "where", "value"]:
-        raise CharacteristicsError(f"{path}: no header of row, where, value")
+        read = crossings.read_values(path)
+    except crossings.CrossingError as error:
+        raise CharacteristicsError(str(error)) from error
     values = {}
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) < 3:
-            raise CharacteristicsError(f"{path}:{number}: short line")
-        place, _, statistic = fields[1].partition(", ")
-        where = place.split()
-        if not where or where[0] not in CORNERS:
-            raise CharacteristicsError(f"{path}:{number}: unknown place {fields[1]!r}")
+    for (row, place), value in read.items():
+        where, _, statistic = place.partition(", ")
+        where = where.split()
         sample = None
+        if not where or where[0] not in CORNERS:
+            raise CharacteristicsError(f"{path}: unknown place {place!r}")
         if len(where) == 3 and where[1] == "sample" and where[2].isdigit() and not statistic:
             sample = int(where[2])
         elif len(where) != 1 or (statistic and " of " not in statistic):
-            raise CharacteristicsError(f"{path}:{number}: unknown place {fields[1]!r}")
-        try:
-            value = float(fields[2])
-        except ValueError as error:
-            raise CharacteristicsError(f"{path}:{number}: unparsed value {fields[2]!r}") from error
-        if not math.isfinite(value):
-            raise CharacteristicsError(f"{path}:{number}: value is not finite")
-        values.setdefault(fields[0], []).append((where[0], sample, value))
+            raise CharacteristicsError(f"{path}: unknown place {place!r}")
+        values.setdefault(row, []).append((where[0], sample, value))
     return values
 
 

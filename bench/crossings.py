@@ -217,6 +217,16 @@ def corner_toml(corner):
     return "\n".join(lines) + "\n"
 
 
+def write_config(path, parts):
+    """Write a scratch configuration and have signoff read it before anything runs."""
+    with open(path, "w") as handle:
+        handle.write("\n".join(parts))
+    check = subprocess.run(["signoff", "validate", path], capture_output=True, text=True)
+    if check.returncode != 0:
+        raise CrossingError(f"signoff validate {path}: {check.stdout}{check.stderr}")
+    return path
+
+
 def write_scratch(work, model, parameters):
     os.makedirs(work, exist_ok=True)
     deck = os.path.join(work, "rref.spice")

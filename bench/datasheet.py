@@ -8,7 +8,6 @@ wrote (raw files, or any file a command bench leaves in its folder).
 
 import argparse
 import os
-import subprocess
 import sys
 import time
 from dataclasses import dataclass, field
@@ -103,13 +102,7 @@ def write_scratch(work):
     for name, figure, unit in sweep_rows():
         parts.append(f'[[spec]]\nname = "{name}"\nfigure = "{figure}"\nunit = "{unit}"\n'
                      f'stretch = true\nabout = "sweep of the lna device"\n')
-    config = os.path.join(work, "datasheet.toml")
-    with open(config, "w") as handle:
-        handle.write("\n".join(parts))
-    check = subprocess.run(["signoff", "validate", config], capture_output=True, text=True)
-    if check.returncode != 0:
-        raise DatasheetError(f"signoff validate {config}: {check.stdout}{check.stderr}")
-    return config
+    return crossings.write_config(os.path.join(work, "datasheet.toml"), parts)
 
 
 def run_all(config, runs, jobs):

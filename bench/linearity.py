@@ -3,7 +3,6 @@
 import argparse
 import glob
 import os
-import subprocess
 import sys
 import time
 
@@ -49,13 +48,7 @@ def write_scratch(work):
                 name = figure_name(figure, spacing, unit)
                 parts.append(f'[[spec]]\nname = "{bench}_{name}"\nfigure = "{bench}.{name}"\n'
                              f'unit = "{unit}"\nstretch = true\nabout = "two-tone figure"\n')
-    config = os.path.join(work, "linearity.toml")
-    with open(config, "w") as handle:
-        handle.write("\n".join(parts))
-    check = subprocess.run(["signoff", "validate", config], capture_output=True, text=True)
-    if check.returncode != 0:
-        raise LinearityError(f"signoff validate {config}: {check.stdout}{check.stderr}")
-    return config
+    return crossings.write_config(os.path.join(work, "linearity.toml"), parts)
 
 
 def results_of(folder):
