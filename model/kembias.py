@@ -725,7 +725,7 @@ class Corner:
         control = ["op"]
         for index, path in enumerate(order):
             if path == "rport":
-                model, terminals, settings = None, [port_high, port_low], port_value
+                terminals, settings = [port_high, port_low], port_value
             else:
                 _, model, terminals, parameters = self.devices[path]
                 settings = model + " " + " ".join(f"{key}={value}"
@@ -737,7 +737,7 @@ class Corner:
             kind = "r" if path == "rport" else "x"
             body.append(f"{kind}device{index} {' '.join(local)} {settings}")
             body.append(f"hsense{index} sense{index} 0 vhold{index}t0 1")
-        for label, sink in SINK_PATHS.items():
+        for sink in SINK_PATHS.values():
             index = order.index(sink)
             control.append(f"let sink{index} = @m.xdevice{index}.m{self.devices[sink][1]}[gm]")
             control.append(f"print sink{index}")
