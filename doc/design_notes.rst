@@ -177,7 +177,7 @@ The first extraction of the drawn core put about 0.4 pF of wiring on the output 
      - 91
      - 68
 
-The replica stays at four fingers, because its three-finger form raised σ(gm) from 4.0 to 4.4 %. The output follower branch has 28 units with a sink of 3, the replica follower 4 units with a sink of 3/7 of a unit (7:1), the composites' top sections are as wide as their bottom sections, the shunt device has 7 fingers, and Cdec is 155 pF. The vcas branch runs at one unit to pay for it, and the own current is 288 µA at tt.
+The replica stays at four fingers, because its three-finger form raised σ(gm) from 4.0 to 4.4 %. The output follower branch has 28 units with a sink of 3, the replica follower 4 units with a sink of 3/7 of a unit (7:1), the composites' top sections are as wide as their bottom sections, the shunt device has 7 fingers, and Cdec is 155 pF. The vcas branch runs at one unit to pay for it, and the own current was then 288 µA at tt.
 
 Drawn core
 ----------
@@ -225,7 +225,7 @@ The schematics lost their estimated wire capacitors, which LVS cannot match. Not
 Extraction against the schematic
 --------------------------------
 
-LVS merges series segments by length, but the res_high_po model gives every segment its own head resistance and 0.247 µm of extra length. A resistor drawn in n segments therefore simulates n − 1 heads above its single schematic device. Rref is drawn whole for this reason. The extracted xrlsr is about 2.4 % above its schematic value while xrls, in one segment, is exact. With the core extracted, gm at tt is 24.56 mS against 24.63 mS on the schematic (``signoff sim signoff/kembias_core.toml op --corner tt``, with and without ``--schematic``).
+LVS merges series segments by length, but the res_high_po model gives every segment its own head resistance and 0.247 µm of extra length. A resistor drawn in n segments therefore simulates n − 1 heads above its single schematic device. Rref is drawn whole for this reason. The extracted xrlsr is about 2.4 % above its schematic value while xrls, in one segment, is exact. With the core extracted, gm at tt is 24.59 mS against 24.63 mS on the schematic (``signoff sim signoff/kembias_core.toml op --corner tt``, with and without ``--schematic``).
 
 The output follower's X node (ifb), its level-shift node sl and the shunt gate sg are one node at the follower's crossover, through Cls, so their capacitances to other nets add. The table gives the wiring capacitance of the followers' nodes, the sum of the Cw elements on each net in the netlist that ``signoff extract signoff/kembias_core.toml kembias_core`` writes. The first drawing had the follower cascodes spread through the cascode array and single-finger follower units.
 
@@ -261,7 +261,7 @@ About 90 fF of ifb's wiring is to sl, mostly between the plates of Cls inside it
 
 vpcf and vpf are held to vdd by Cpc and Cf, so their wiring to any other net lets supply ripple in. The PMOS gates leave below their rows, away from the drains, and Cpc and Rpc sit between the cascode array and the follower cascodes. vpcf carries 288 fF of wiring and vpf 567 fF, mostly to vdd.
 
-The extracted core's figures at each corner are in the README's results table, from ``signoff run signoff/kembias.toml`` and ``signoff run signoff/kembias_core.toml``. The core is 0.49 mm², most of it the MIM columns.
+The extracted core's figures at each corner are in the README's results table, from ``signoff run signoff/kembias.toml`` and ``signoff run signoff/kembias_core.toml``. The core is 0.475 mm², most of it the MIM columns.
 
 Run times on this machine: ``make layout`` about 5 s, ``signoff extract signoff/kembias_core.toml kembias_core`` about 35 s, ``signoff run signoff/kembias_core.toml -j 7`` about 3 minutes (DRC in KLayout and Magic 144 s, LVS 41 s), and ``signoff run signoff/kembias.toml -j 7`` about 15 minutes, most of it the transients and the 150 mismatch samples on the extracted netlist.
 
