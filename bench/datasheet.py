@@ -308,7 +308,7 @@ def main(argv=None):
     try:
         commit, changes = crossings.source_state()
         if changes:
-            commit += ", with local changes to the circuit or testbenches,"
+            commit += ", with local changes to the circuit or testbenches"
         config = write_scratch(WORK)
         folders, values, failures = run_all(config, runs, arguments.jobs)
         if failures:
