@@ -68,7 +68,7 @@ The project's own rows:
 | sat_margin, least vds − vdsat (mV), schematic | at least 50 | 76.4 | 56.8 | 56.1 | 87.8 | 76.0 | met |
 | injector current once running (nA), schematic | at most 1 | under 1e-12 | under 1e-12 | under 1e-12 | under 1e-12 | under 1e-12 | met |
 
-The ramp and pdrelease testbenches also print the overshoot of the LNA current at turn-on (doc/turnon.png). The model testbench prints, at each corner, the gate noise by named source, gm's breakdown into the corner's resistors and capacitors, MOS models, temperature and supply, σ(gm) over a population of 120,000 mismatch draws with the expected largest and smallest of 30 samples, and the noise figure that the chain adds at 2.4 GHz against Cdec and the choke's Q. gm_mismatch_crossings and gm_sigma are out of reach within the 300 µA own-current limit. The model expects the largest of 30 cold_fast samples at 30.15 mS with a spread of 0.48 mS, and the fixed-seed run's largest is 30.90 mS. Holding it under 30.625 mS needs σ(gm) near 2.8 %, and the replica against M1 alone takes 2.4 % of the 3.3 % at cold_fast. The four attempts and the analysis are in doc/design_notes.rst (gm over mismatch). The crossings of the specification's ranges and the tracking of gm against the reference resistor are in doc/crossings.rst, written by `make crossings` outside CI before the fourth attempt.
+The ramp and pdrelease testbenches also print the overshoot of the LNA current at turn-on (doc/turnon.png). The model testbench prints, at each corner, the gate noise by named source, gm's breakdown into the corner's resistors and capacitors, MOS models, temperature and supply, σ(gm) over a population of 120,000 mismatch draws with the expected largest and smallest of 30 samples, and the noise figure that the chain adds at 2.4 GHz against Cdec and the choke's Q. gm_mismatch_crossings and gm_sigma are out of reach within the 300 µA own-current limit. The model expects the largest of 30 cold_fast samples at 30.15 mS with a spread of 0.48 mS, and the fixed-seed run's largest is 30.90 mS. Holding it under 30.625 mS needs σ(gm) near 2.8 %, and the replica against M1 alone takes 2.4 % of the 3.3 % at cold_fast. The four attempts and the analysis are in doc/design_notes.rst (gm over mismatch). The crossings of the specification's ranges and the tracking of gm against the reference resistor are in doc/crossings.rst, written by `make crossings` outside CI. At four crossings the own current exceeds 300 µA (up to 429.7 µA at ff, 1.62 V, 85 C with low passives), which the specification judges at typical only.
 
 The list of what is not met or not built yet is signoff/pending, which CI prints. Only a last line of SIGNOFF PASS from signoff means signed off, and this design is not signed off yet.
 
