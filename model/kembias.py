@@ -638,6 +638,7 @@ class Corner:
         self.base = read_prints(text, ["gm0"] + [f"base{index}"
                                                  for index in range(len(self.parameters))])
         self.schematic_op = measure.read_raw(os.path.join(self.folder, "schematic_op.raw"))
+        self.nodeset_lines = self.nodesets()
 
     def chain_body(self):
         return chain_lines() + ["vsupply supply 0 {vdd}", "vpower pdrive 0 0"]
@@ -670,7 +671,7 @@ class Corner:
         nodes = {net for path in self.sources for net in self.terminals(path) if net != "0"}
         self.nodes = sorted(nodes | {COLD_END, LNA_INPUT})
 
-        body = self.chain_body() + self.nodesets()
+        body = self.chain_body() + self.nodeset_lines
         body += [f"iinject{index} 0 {extracted_net(node)} dc 0 ac 0"
                  for index, node in enumerate(self.nodes)]
         control = ["op", "write chain_op.raw all", f"let gm_corner = {GM} * 1e3",
@@ -833,12 +834,12 @@ class Corner:
                    "alter cground = 1", f"ac lin 1 {RF_HZ:g} {RF_HZ:g}",
                    "let choke = 1 / i(l.xlna.lchoke)", "let choke_re = real(choke)",
                    "let choke_im = imag(choke)", "print choke_re choke_im",
-                   "alter vfeed ac = 0", "alter cground = 1e-18", "alter lfeed = 1",
-                   "alter vport ac = 1"]
+                   "alter vfeed ac = 0", "alter cground = 1e-18"]
         self.budget_points = [(cdec, quality) for cdec in BUDGET_CDEC + [self.cdec]
                               for quality in BUDGET_Q]
         first = self.run_fixture_impedances(body, control)
         reactance = first["choke_im"]
+        control = ["op", "alter lfeed = 1"]
         for index, (cdec, quality) in enumerate(self.budget_points):
             control += [f"alter ccold = {cdec:.6g}",
                         f"alter @r.xlna.rchoke[resistance] = {reactance / quality:.9g}",
@@ -866,20 +867,22 @@ class Corner:
     def noise_figure(self):
         """Added noise figure at 2.4 GHz from the gate density, and its budget over Cdec and Q."""
         paths = sorted(self.sources)
-        gate = gate_density({path: np.array([self.density_rf[path]]) for path in paths},
-                            {path: self.transfer(path, "gate_rf") for path in paths})
+        density = {path: np.array([self.density_rf[path]]) for path in paths}
+        gate = gate_density(density, {path: self.transfer(path, "gate_rf") for path in paths})
         gate_power = sum(float(value[0]) for value in gate.values())
         source_power = self.density_rf["rport"] * abs(self.transfers[LNA_INPUT]["gate_rf"]) ** 2
         added = gate_power / source_power
 
         # every path to the lna output, the cascode gate's among them
-        output = gate_density({path: np.array([self.density_rf[path]]) for path in paths},
-                              {path: self.transfer(path, "output_rf") for path in paths})
+        output = gate_density(density, {path: self.transfer(path, "output_rf") for path in paths})
         output_power = sum(float(value[0]) for value in output.values())
         added_output = output_power / (
             self.density_rf["rport"] * abs(self.transfers[LNA_INPUT]["output_rf"]) ** 2)
         design_quality = self.choke.imag / self.choke.real
-        own = self.own_factor[(self.cdec, min(BUDGET_Q, key=lambda q: abs(q - design_quality)))]
+        nearest = min(BUDGET_Q, key=lambda quality: abs(quality - design_quality))
+        if abs(nearest / design_quality - 1) > 0.01:
+            raise ModelError(f"the fixture's choke Q of {design_quality:.3g} is no budget point")
+        own = self.own_factor[(self.cdec, nearest)]
 
         omega = 2 * math.pi * RF_HZ
         z_cold = self.transfers[COLD_END]["cold_rf"]
@@ -936,7 +939,7 @@ class Corner:
         deck = write_deck(self.folder, f"breakdown_{name}.sp",
                           f"kembias model: gm with {name} settings",
                           [header, self.netlist, TOP, FIXTURE],
-                          self.chain_body() + self.nodesets(), control)
+                          self.chain_body() + self.nodeset_lines, control)
         printed = read_prints(ngspice(self.folder, deck), labels)
         return [printed[label] for label in labels]
 
