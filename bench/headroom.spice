@@ -11,7 +11,7 @@ let sat_margin_mv = 1e6
 set sat_margin_device = none
 
 * strings are checked at their top finger, the only one that must be saturated
-foreach device xdut.xcore.xbuf.xrep xdut.xcore.xbuf.xrc xdut.xcore.xbuf.xsr xdut.xcore.xbuf.xs xdut.xcore.xbuf.xnlsr xdut.xcore.xbuf.xnls xdut.xcore.xbuf.xdvc xdut.xcore.xref.xb1.xf1 xdut.xcore.xref.xb8.xf1 xdut.xcore.xref.xnc.xf1 xlna.xm1 xlna.xm2
+foreach device xdut.xcore.xbuf.xrep xdut.xcore.xbuf.xrc xdut.xcore.xbuf.xsr xdut.xcore.xbuf.xs xdut.xcore.xbuf.xnlsr xdut.xcore.xbuf.xnls xdut.xcore.xbuf.xdvc xdut.xcore.xref.xb1.xf1 xdut.xcore.xref.xb16.xf1 xdut.xcore.xref.xnc.xf1 xlna.xm1 xlna.xm2
   let margin = (@m.{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.{$device}.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
   if margin < sat_margin_mv
     let sat_margin_mv = margin
@@ -19,7 +19,7 @@ foreach device xdut.xcore.xbuf.xrep xdut.xcore.xbuf.xrc xdut.xcore.xbuf.xsr xdut
   end
 end
 
-foreach device xdut.xcore.xbuf.xfrt xdut.xcore.xbuf.xft
+foreach device xdut.xcore.xbuf.xfrt xdut.xcore.xbuf.xft xdut.xcore.xref.xbc
   let margin = (@m.{$device}.msky130_fd_pr__nfet_03v3_nvt[vds] - @m.{$device}.msky130_fd_pr__nfet_03v3_nvt[vdsat]) * 1e3
   if margin < sat_margin_mv
     let sat_margin_mv = margin

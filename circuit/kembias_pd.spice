@@ -1,13 +1,11 @@
 .subckt kembias_pd vdd vss pd vp vpf vn vsu ird vgf ifb vbias vcas
 
-* pd input buffer
+* pd input buffer, nfets at half the pfet width for a trip near mid-supply
 * 1 um drives the vp clamp gate in a few ns
 xinputp pdbar pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* half the pfet width puts the trip near mid-supply
 xinputn pdbar pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * 4 um charges the 0.5 pf of clamp gates in a few ns
 xdrivep pddrive pdbar vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* half the pfet width puts the trip near mid-supply
 xdriven pddrive pdbar vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * supply detector
@@ -25,11 +23,11 @@ xsense hold sense vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8
 * delay
 * minimum switch, it opens the resistor in pd to save 0.35 ua
 xcharge charge pddrive vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 5 mohm on 10 pf gives about 50 us to the schmitt trip
+* 5 mohm on 15 pf gives about 75 us to the schmitt trip. the mirror's gates take
+* about 60 us to charge at the slow corner, and they must settle before rf is let in
 xdelayres charge delay vss sky130_fd_pr__res_high_po w=0.35 l=5000
-* four 35 um plates, about 10 pf
-xdelaycap delay vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35 m=4
-* minimum size empties 10 pf well inside a pd pulse
+xdelaycap delay vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35 m=6
+* minimum size empties 15 pf well inside a pd pulse
 xreset delay pddrive vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 2 um empties the node during the short hold pulse of a fast supply return
 xhold delay hold vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -40,13 +38,10 @@ xdump delay vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 xcollapse hold vdd delay vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * schmitt trigger
-* long l limits the crossover current while delay ramps slowly
+* l = 1 um limits the crossover current while delay ramps slowly
 xschmittp1 upper delay vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* long l limits the crossover current while delay ramps slowly
 xschmittp2 schmitt delay upper vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* long l limits the crossover current while delay ramps slowly
 xschmittn2 schmitt delay lower vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* long l limits the crossover current while delay ramps slowly
 xschmittn1 lower delay vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * sets the rising trip near 0.64 vdd against xschmittn1
 xfeedn vdd schmitt lower vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -54,30 +49,22 @@ xfeedn vdd schmitt lower vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0
 * dip left partly charged then still restarts the window.
 xfeedp vss schmitt upper vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* window buffer
-* drives the bypass pfet gates in about 1 ns
+* window buffers, each driving the bypass gates in about 1 ns
 xbarp windowbar schmitt vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* half the pfet width puts the trip near mid-supply
 xbarn windowbar schmitt vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* drives the bypass nfet gates in about 1 ns
 xwindowp window windowbar vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* half the pfet width puts the trip near mid-supply
 xwindown window windowbar vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * clamps
 * 120 um holds 100 ua within about 5 mv, l=0.3 keeps the off leakage near 50 pa
 xclampvp vp pdbar vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.3 m=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* 32 um holds 100 ua within about 5 mv, l=0.3 keeps the off leakage under 0.2 na
+* nfet clamps, 32 um each, hold 100 ua within about 5 mv, and l=0.3 keeps the off
+* leakage under 0.2 na
 xclampvn vn pddrive vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* sized as the vn clamp
 xclampvsu vsu pddrive vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* sized as the vn clamp
 xclampird ird pddrive vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* sized as the vn clamp
 xclampifb ifb pddrive vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* sized as the vn clamp
 xclampvbias vbias pddrive vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* sized as the vn clamp
 xclampvcas vcas pddrive vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * filter bypass
