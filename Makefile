@@ -7,13 +7,16 @@ BENCHES := op noise_rf noise_lf zback ripple ramp pdrelease slowramp stability s
 BENCH ?= op
 CORNER ?= tt
 
-.PHONY: setup typical sim tests layout picture signoff test lock crossings plots linearity characteristics
+.PHONY: setup typical sim tests layout picture signoff test lock crossings plots linearity characteristics yield
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
+JOBS ?= 8
+
+# one call, so the core is extracted once for every testbench
 typical: layout
-	@for bench in $(BENCHES); do signoff sim signoff/kembias.toml $$bench --corner tt --samples 0 || exit 1; done
+	signoff sim signoff/kembias.toml $(BENCHES) --corner tt --samples 0 -j $(JOBS)
 
 sim: layout
 	signoff sim signoff/kembias.toml $(BENCH) --corner $(CORNER)
@@ -52,3 +55,6 @@ linearity:
 
 characteristics:
 	$(PYTHON) bench/characteristics.py
+
+yield: layout
+	$(PYTHON) bench/yield.py -j 2
