@@ -15,8 +15,8 @@ xrgr ird fg vss sky130_fd_pr__res_high_po w=2.85 l=3 mult=1 m=1
 * native follower keeps ird low enough for the cascoded pmos output
 * the native's early voltage is under 1 v, so it is a composite of a top and a bottom section
 * with a common gate. a top as small as the bottom keeps the output follower's x node light
-xfrt ifr fg nfr vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 ad=2.9 as=2.9 pd=21.8 ps=21.8 mult=2 m=2
-xfrb nfr fg ng vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 ad=2.9 as=2.9 pd=21.8 ps=21.8 mult=2 m=2
+xfrt ifr fg nfr vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 ad=2.9 as=2.9 pd=21.8 ps=21.8 mult=8 m=8
+xfrb nfr fg ng vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 ad=2.9 as=2.9 pd=21.8 ps=21.8 mult=8 m=8
 * level shift puts x about 0.3 v above the shunt gate. the follower keeps 60 mv of
 * saturation margin at ss and 0 c, and the x node leaves room for the pmos cascode at
 * ff, 85 c and 1.62 v, where the shift grows with the pair's overdrive
@@ -35,8 +35,8 @@ xcg vgf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=22 m=22
 * output follower, seven times the replica follower at its density
 * its current sets the loop's bandwidth, which holds the impedance seen from the
 * lna gate against the wiring on the x node
-xft ifb vgf nf vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 ad=2.9 as=2.9 pd=21.8 ps=21.8 mult=14 m=14
-xfb nf vgf nout vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 ad=2.9 as=2.9 pd=21.8 ps=21.8 mult=14 m=14
+xft ifb vgf nf vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 ad=2.9 as=2.9 pd=21.8 ps=21.8 mult=56 m=56
+xfb nf vgf nout vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 ad=2.9 as=2.9 pd=21.8 ps=21.8 mult=56 m=56
 * level shift and sink at seven times the replica's current
 * a sink of about a tenth of the branch leaves the rest to the follower
 xrls ifb sl vss sky130_fd_pr__res_high_po w=0.69 l=56.5 mult=1 m=1
