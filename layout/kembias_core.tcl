@@ -1,6 +1,6 @@
-# run by make layout from build/layout; sizes and counts are set in the tables below
+# run by make layout from build/layout
 
-# pmos mirror and output units in fingers, drawn two fingers to a unit on a shared drain
+# pmos mirror and output array: name, fingers, drain, gate; two fingers share a drain
 set pmos_device sky130_fd_pr__pfet_01v8_lvt
 set pmos_unit {w 16 l 8}
 set mirror_columns 13
@@ -23,8 +23,7 @@ set cascodes {
     xcfr  4  pfr  vpcf ifr
 }
 
-# reference pair: strings of the lna device's fingers in series; short strings of the
-# same finger end every row, as dummies or as the cascode bias and the start-up sense
+# reference pair: name, strings, drain, source; short strings end the rows
 set string_device sky130_fd_pr__nfet_01v8
 set string_unit {w 5 l 0.15}
 set pair_fingers 56
@@ -36,8 +35,7 @@ set pair_array {
 set short_fingers 14
 set short_strings {xnc vpc vss xsense vsu vss}
 
-# native followers: rows from the top, each a composite of top and bottom sections
-# that alternate around shared drains: name, top fingers, drain, middle, source, gate
+# native followers, rows from the top: name, top fingers, drain, middle, source, gate
 set follower_device sky130_fd_pr__nfet_03v3_nvt
 set follower_unit {w 10 l 0.9}
 set follower_rows {
@@ -62,8 +60,8 @@ set devices {
     xsup  sky130_fd_pr__pfet_01v8     0.42 20   1 vdd  vss  vsu
 }
 
-# res_high_po in straight segments of the generator's widths: name, width, length,
-# segments, first end, last end; every segment adds a head resistance, so rref stays whole
+# res_high_po in straight segments: name, width, length, segments, first end, last end
+# every segment adds a head resistance, so rref stays whole
 set resistors {
     xrref 2.85 95.2 1  ns  vss
     xrg   0.69 1260 14 ird vgf
@@ -74,7 +72,7 @@ set resistors {
     xrgs  2.85 3    1  sl  sg
 }
 
-# level shifts of the two followers, interdigitated, seven segments around one
+# interdigitated level shifts
 set shift_pair {
     xrlsr 0.69 395.5 7 ifr slr
     xrls  0.69 56.5  1 ifb sl
@@ -92,7 +90,8 @@ set capacitors {
     xclsr 1  13 ifr   slr
 }
 
-# columns of the mim array from the left, each listed from its foot; reserve stays empty
+# mim columns from the left, each from its foot
+# the reserve sites stay empty for the mim of a later rc on the sinks' gate line
 set mim_rows 10
 set mim_plan {
     {xcls 1 xcdec 9}
@@ -111,7 +110,7 @@ set mim_plan {
     {xcdec 10}
 }
 
-# strap lanes of the reference block, from the left
+# strap lanes of the reference block
 set reference_straps {pfb 1 pfr 2 vdd 3 vpcf 4 ird 5 vn 6 vpc 7 pa 9 pb 10 prep 11 vp 13 ivc 15 vdd 17 vpf 19 vdd 29}
 
 set ports {vdd vss vp vpc vn vsu vpf ird ifb ifr ivc vgf vbias vcas}
@@ -132,7 +131,7 @@ proc via1 {x y} { square metal1 $x $y 36; square metal2 $x $y 36; square via1 $x
 proc via2 {x y} { square metal2 $x $y 40; square metal3 $x $y 40; square via2 $x $y 28 }
 proc via3 {x y} { square metal3 $x $y 50; square metal4 $x $y 50; square via3 $x $y 32 }
 
-# a rectangle that the check of the whole cell sees
+# paint that the clash check sees
 proc shape {layer net x1 y1 x2 y2} {
     global straps
     rect $layer $x1 $y1 $x2 $y2
@@ -145,8 +144,7 @@ proc bounds {rects} {
 }
 
 
-# unit cells from the kit's generators; the generators give no terminal positions, so they are
-# read back from the saved cell
+# unit cells from the kit's generators
 
 proc unit {name device parameters} {
     global cells
@@ -160,8 +158,7 @@ proc unit {name device parameters} {
     return $name
 }
 
-# diffusion contacts are the columns; viali between them is their metal1, and viali above or
-# below them makes gate pads and resistor heads
+# the generators give no terminal positions, so they are read back from the saved cell
 proc read_cell {name} {
     set file [open $name.mag]
     set layer ""
@@ -183,7 +180,7 @@ proc read_cell {name} {
     dict set info extent [bounds $all]
     dict set info columns [lsort -integer -index 0 [dict get $info columns]]
     if {[info exists ring]} {
-        # centre lines of the guard ring, whose contacts are 34 units wide
+        # ring contacts are 34 units wide
         lassign [bounds $ring] a b c d
         dict set info ring [list [expr {$a + 17}] [expr {$c - 17}]]
         dict set info pitch [expr {$c - $a - 34}]
@@ -216,22 +213,19 @@ proc place {cell x y} {
     getcell $cell child 0 0 parent $x $y
 }
 
-# x of each cell in a row whose guard rings abut
+# cells with abutting rings
 proc abut {cells x} {
-    set out {}
     foreach cell $cells {
-        lassign [info_of $cell ring] left right
-        if {$out ne ""} { set x [expr {$x + $previous - $left}] }
+        if {[info exists out]} { set x [expr {$x + $previous - [lindex [info_of $cell ring] 0]}] }
         lappend out $x
-        set previous $right
+        set previous [lindex [info_of $cell ring] 1]
     }
     return $out
 }
 
 
-# rails are horizontal metal2 lines at fixed heights in a row, one for each net; straps are
-# vertical metal3 lines that join the rails of their net; a net name may carry a tag after a
-# slash, which keeps one device's rails apart from the rest of the net's
+# metal2 rails and metal3 straps
+# a tag after a slash in a net name keeps one device's rails apart from the rest of the net's
 
 proc tap {net x y} {
     global rails
@@ -262,23 +256,16 @@ proc block {name} {
     set pins($name) {}
 }
 
-# a strap from the lowest or highest rail of its net to the block's edge, and the pin there
+# strap to the block's edge
 proc riser {block net x edge} {
     global rails pins
-    set low $edge
-    set high $edge
-    dict for {key span} $rails {
-        lassign [split $key ,] name y
-        if {$name eq $net} {
-            set low [expr {min($low, $y)}]
-            set high [expr {max($high, $y)}]
-        }
-    }
-    strap $net $x $low $high
+    set heights [list $edge]
+    dict for {key span} $rails { if {[lindex [split $key ,] 0] eq $net} { lappend heights [lindex [split $key ,] 1] } }
+    strap $net $x [tcl::mathfunc::min {*}$heights] [tcl::mathfunc::max {*}$heights]
     lappend pins($block) [list [lindex [split $net /] 0] $x $edge $block]
 }
 
-# rails as drawn, kept with the straps and vias for the check of the whole cell
+# rails drawn, shapes kept
 proc finish {block} {
     global rails straps supplies drawn
     dict for {key span} $rails {
@@ -293,7 +280,7 @@ proc finish {block} {
     if {$block ne "top"} { popstack }
 }
 
-# shapes closer than their layer's spacing, or unlike nets that touch, are shorts or drc errors
+# shorts and spacing
 proc clash {shapes} {
     set gap {metal2 28 metal3 60 metal4 60}
     set shapes [lsort -real -index 2 $shapes]
@@ -315,9 +302,8 @@ proc clash {shapes} {
 }
 
 
-# a placed device: nets lists one net for each diffusion column from the left ("" leaves it
-# open), and slots gives each net's rail heights in the row; the active fingers' gate pads are
-# strapped on the given sides, and each dummy finger's pads are tied to its outer column
+# placed device
+# nets: one a diffusion column from the left, "" for none; slots: each net's rail heights
 proc device {cell x y nets gate sides {dummies {}}} {
     global slots
     place $cell $x $y
@@ -327,6 +313,8 @@ proc device {cell x y nets gate sides {dummies {}}} {
         set xc [expr {$x + ([lindex $column 0] + [lindex $column 2]) / 2}]
         foreach height [dict get $slots [lindex [split $net /] 0]] {
             set yv [expr {$y + [i $height]}]
+            # a cell drawn without metal1 down its columns gets a contact under each rail only,
+            # which keeps the column-to-gate coupling off the followers' nodes and vpf
             if {[info_of $cell bare]} { square viali $xc $yv 17 }
             via1 $xc $yv
             tap $net $xc $yv
@@ -366,15 +354,10 @@ proc device {cell x y nets gate sides {dummies {}}} {
 
 proc finger {columns pad} {
     set xp [expr {([lindex $pad 0] + [lindex $pad 2]) / 2}]
-    set f 0
-    foreach column [lrange $columns 1 end] {
-        if {$xp < [lindex $column 0]} { break }
-        incr f
-    }
-    return $f
+    return [expr {[llength [lmap column $columns { expr {[lindex $column 0] < $xp ? 1 : [continue]} }]] - 1}]
 }
 
-# a gate pad joined in metal1 to the end of a diffusion column
+# gate pad to column end
 proc tie {cell x y column pad side} {
     lassign [lindex [info_of $cell columns] $column] a b c d
     lassign $pad e f g h
@@ -391,7 +374,7 @@ proc tie {cell x y column pad side} {
     rect metal1 [expr {$x + min($a, $e) - 6}] [expr {$y + $f - 6}] [expr {$x + max($c, $g) + 6}] [expr {$y + $h + 6}]
 }
 
-# a dummy with every terminal on one net: its columns are shorted across the middle
+# dummy on one net
 proc dummy {cell x y net} {
     set columns [info_of $cell columns]
     rect metal1 [expr {$x + [lindex $columns 0 0] - 6}] [expr {$y - 30}] [expr {$x + [lindex $columns end 2] + 6}] [expr {$y + 30}]
@@ -402,15 +385,15 @@ proc dummy {cell x y net} {
     body_tie $cell $x $y
 }
 
-# the leftmost column joins the guard ring in local interconnect, where it is on the body
+# source to ring
 proc body_tie {cell x y} {
     lassign [lindex [info_of $cell columns] 0] a b c d
     set half [expr {max(17, min(20, ($d - $b) / 2))}]
     rect locali [expr {$x + [lindex [info_of $cell ring] 0] - 17}] [expr {$y - $half}] [expr {$x + $c}] [expr {$y + $half}]
 }
 
-# common centroid: sites in pairs symmetric about the centre, nearest first, each pair handed
-# to the group furthest behind its share; a group of odd count takes the centre
+# common centroid
+# point-symmetric pairs of sites, nearest the centre first, each to the group furthest behind
 proc centroid {groups rows columns} {
     set sites {}
     set total 0
@@ -455,7 +438,7 @@ proc centroid {groups rows columns} {
 }
 
 
-# a cascode with a dummy finger at both ends, its n-well tapped in metal1 on the left
+# cascode with end dummies
 proc cascode_cell {name bare} {
     global cascodes pmos_device cascode_unit
     set count [lindex $cascodes [expr {[lsearch -exact $cascodes $name] + 1}]]
@@ -478,7 +461,7 @@ proc cascode {name x y side {bare 0}} {
     }
 }
 
-# pmos mirror and output array under its cascodes
+# pmos array and its cascodes
 proc reference_block {} {
     global pmos_device pmos_unit mirror_array mirror_columns slots reference_straps
     block reference
@@ -499,7 +482,7 @@ proc reference_block {} {
     set xs [abut $row 0]
     set height [info_of $double height]
 
-    # the gates leave away from the drains: vp above its units, vpf below
+    # array rows
     set slots {vdd {-7 7} prep -4.5 pfb -3 pfr -1.5 pa 0 pb 1.5 ivc 3}
     set y 0
     foreach line $grid {
@@ -515,8 +498,7 @@ proc reference_block {} {
         incr y $height
     }
 
-    # cascodes of the reference and the replica; there is room to their right for the switches of
-    # a split replica array
+    # cascode row; the switches of a split xprep go right of xcrep
     set slots {pa -3 pb -2 prep -1 vdd 0 vn 1 vp 2 ird 3}
     set small [cascode_cell xca 0]
     set yc [expr {$y - $height / 2 + [i 2] + [info_of $small height] / 2}]
@@ -527,7 +509,7 @@ proc reference_block {} {
     cascode xcrep $xr $yc bottom
     set top [expr {$yc + [info_of $small height] / 2 + [i 1.5]}]
 
-    # straps stand on lanes over the ring lines and the unit centres
+    # straps on ring lines and unit centres
     set lanes {}
     foreach cell $row x $xs { lappend lanes [expr {$x + [lindex [info_of $cell ring] 0]}] $x }
     foreach {net k} $reference_straps {
@@ -541,7 +523,8 @@ proc reference_block {} {
 }
 
 
-# resistor segments; a head takes vias on three levels, the first nearest the body
+# resistor segments
+# a head takes vias on three levels, the first nearest the body
 proc segment {width length} {
     set w [string map {. p} [format %.2f $width]]
     return [unit [string map {. p} [format "res_%s_%.3f" $w $length]] sky130_fd_pr__res_high_po_$w [list l $length]]
@@ -557,8 +540,7 @@ proc head {cell x y side net level} {
     return [list $xv $yv]
 }
 
-# the segments of a resistor from its first end to its last, each {cell top level bottom level};
-# the ends take the outer level of their heads and the joints the middle one
+# segments of one resistor: {cell top level bottom level}
 proc chain {cell name count first last} {
     set out {}
     set previous $first
@@ -572,8 +554,7 @@ proc chain {cell name count first last} {
     return $out
 }
 
-# segments side by side with their rings abutting; a dummy's heads join its ring in local
-# interconnect
+# segment row; a dummy's heads sit on its ring
 proc resistor_row {entries x y} {
     set xs [abut [lmap entry $entries { lindex $entry 0 }] $x]
     foreach entry $entries xc $xs {
@@ -595,7 +576,7 @@ proc resistor_row {entries x y} {
 
 proc dummy_segment {cell} { return [list $cell "" 0 "" 0] }
 
-# a member of the device, resistor or riso tables in one cell
+# members of the device and resistor tables
 proc member_cell {name} {
     global devices resistors riso
     if {[set k [lsearch -exact $devices $name]] >= 0} {
@@ -609,9 +590,6 @@ proc member_cell {name} {
     return [segment $width $length]
 }
 
-# a member placed: a device takes its sources and drains alternating from the left, and nets
-# other than those kept take the tag; a resistor's ends go on the outer level of its heads,
-# and their positions are returned
 proc member {name x y {tag ""} {keep nrd}} {
     global devices resistors riso
     set cell [member_cell $name]
@@ -635,12 +613,13 @@ proc member {name x y {tag ""} {keep nrd}} {
 }
 
 
-# the followers and every device on their x, level-shift and shunt-gate nodes
+# followers
+# every device on the x, level-shift and shunt-gate nodes stays in this block
 proc follower_block {} {
     global follower_device follower_unit follower_rows shift_pair slots
     block follower
 
-    # native rows centred on x = 0, each a composite around shared drains
+    # native rows
     set y 0
     set k 0
     foreach {name top drain middle source gate} $follower_rows {
@@ -656,13 +635,13 @@ proc follower_block {} {
         set y [expr {$y - $native - [i 1.5]}]
     }
 
-    # follower cascodes over the first row, drains down
+    # follower cascodes
     set small [cascode_cell xcfr 1]
     set big [cascode_cell xcfb 1]
     set yc [expr {$row(1) + $native / 2 + [i 2.5] + [info_of $big height] / 2}]
     lassign [abut [list $small $big] [expr {-$half(1) + [info_of $small pitch] / 2}]] xr xb
 
-    # level shifts to the left, their heads' vias on the heights of the cascodes' drain rails
+    # level shifts, heads level with the cascodes' drain rails
     lassign $shift_pair long width length count first last - - - - short_first short_last
     set cell [segment $width [expr {double($length) / $count}]]
     set entries [lreverse [linsert [chain $cell $long $count $first $last] [expr {$count / 2}] \
@@ -678,7 +657,7 @@ proc follower_block {} {
     set slots [dict remove $slots vdd]
     cascode xcfb $xb $yc top 1
 
-    # shunt row under the level shifts: sinks, shunt devices, gate stoppers and riso
+    # shunt row
     set slots {vss -0.5 slr 0.5 ng 0.5 sl 0.5 nvd 0.5 nout 0.5}
     lassign [bounds [info_of $cell bottom]] a b c d
     set yd [expr {$ys + $b - [i 5]}]
@@ -691,7 +670,7 @@ proc follower_block {} {
     }
     set high [expr {$yc + [info_of $big height] / 2 + [i 1]}]
 
-    # risers to the block's top, and straps between its rows
+    # risers and straps
     foreach {net x} [list ifb [column_x $big $xb 4] pfb [column_x $big $xb 7] ifr [column_x $small $xr 2] \
             pfr [column_x $small $xr 3] vdd [expr {$xr + [lindex [info_of $small ring] 0]}] \
             vpcf [expr {[column_x $big $xb 12] + [i 0.4]}] vgf [expr {$half(1) - [i 6]}] \
@@ -714,8 +693,7 @@ proc follower_block {} {
 }
 
 
-# reference pair, common centroid, with a dummy row above and below and a short string at both
-# ends of every row; the cascode bias and the start-up sense end two middle rows
+# reference pair
 proc pair_block {} {
     global string_device string_unit pair_fingers pair_columns pair_array short_fingers short_strings slots
     block pair
@@ -760,9 +738,8 @@ proc pair_block {} {
 }
 
 
-# the mim array: plates join along a column; each capacitor's foot segments are joined by a
-# metal4 bar under the array and xcdec's pieces by one over it, and the bottom plates of
-# neighbouring columns on one net share a metal3 bar under the array
+# mim array
+# the generator clamps a mim to 30 um a side unless its limit is raised, for the 32 um cls
 proc mim_cell {side units} {
     return [unit mim_${side}_$units sky130_fd_pr__cap_mim_m3_1 [list w $side l $side nx 1 ny $units wmax $side lmax $side]]
 }
@@ -798,6 +775,7 @@ proc mim_block {} {
                 set stub [expr {$xc + ($e + $g) / 2}]
                 set edge [expr {$xc + $c}]
                 place $cell $xc [expr {$y - $b}]
+                # bottom plates leave on their columns' outer 0.3 um, 1.34 um from the capm (capm.11)
                 if {$y == 0} {
                     rect metal4 [expr {$stub - 60}] [i -1.5] [expr {$stub + 60}] [expr {$f - $b}]
                     rect metal3 [expr {$edge - 60}] [i -3.3] $edge [i 1]
@@ -811,6 +789,7 @@ proc mim_block {} {
                     rect metal3 [expr {$edge - 60}] [expr {$y + $d - $b - [i 1]}] $edge [expr {$roof + [i 2.1]}]
                     lappend heads [expr {$edge - 60}] $edge
                 }
+                # a 32 um unit is taller than the pitch
                 incr y [expr {max($units * $pitch, $d - $b + [i 1.2])}]
             } else {
                 incr y [expr {$units * $pitch}]
@@ -822,6 +801,7 @@ proc mim_block {} {
         if {$count} { error "$name: $count units left out of the mim plan" }
     }
 
+    # bars and pins under the array, xcdec's bar over it
     foreach {name units side net bottom} $capacitors {
         set xs [lsort -integer $foot($name)]
         if {$name ne "xcdec"} { rect metal4 [expr {[lindex $xs 0] - 60}] [i -1.5] [expr {[lindex $xs end] + 60}] [i -0.9] }
@@ -855,8 +835,7 @@ proc mim_block {} {
 }
 
 
-# members of the tables in one short row, every terminal rising to the block's top; each device
-# keeps rails of its own, and the replica's source node nrd joins its cascode's
+# short row of devices
 proc member_block {name names} {
     global devices slots
     block $name
@@ -885,8 +864,7 @@ proc member_block {name names} {
     finish $name
 }
 
-# resistors side by side with a dummy segment at both ends, their ends rising to the block's
-# top; a number in the list leaves that much room, in um
+# resistor block; a number leaves that much room, in um
 proc resistor_block {name names} {
     global resistors
     block $name
@@ -930,12 +908,10 @@ mim_block
 member_block devices {xrep xrc xdump xsinj xbc xpc xsup}
 resistor_block resistors {xrref xrg xrpc}
 
-# xrvc and xrvf leave 14 um of room on their right for a res_high_po of a few hundred um on the
-# sinks' gate line
+# the room beside xrvf is for the resistor of a later rc on the sinks' gate line
 resistor_block vcas_resistors {xrvc xrvf 14}
 
-# blocks by their left edge and their bottom or top edge, in um; the band's blocks stand
-# against the channel under the mim array
+# floorplan: left edge, and bottom or top edge, in um
 set floorplan {
     reference      215.1 0     bottom
     follower       5     172.4 top
@@ -957,8 +933,7 @@ foreach {name x y edge} $floorplan {
     }
 }
 
-# nets of the pair and the small devices run on metal4 just over the pair, from y = 67.6 um up,
-# and lift in metal3 to the channel between the resistors and the reference block
+# the pair's and the device row's nets, on metal4 over the pair and lifted to the channel
 set lower {vn vss nb ns vpc vsu vcas ird vp vdd ng}
 set lifts {vn 190.2 vss 199.0 ns 192.6 vpc 193.8 vcas 195.0 ird 196.2 vp 197.4 vdd 200.4 ng 201.6}
 foreach net $lower k [lsearch -all $lower *] {
@@ -987,8 +962,7 @@ foreach net $lower k [lsearch -all $lower *] {
     shape metal4 $net [expr {[lindex $xs 0] - 50}] [expr {$y - 50}] [expr {[lindex $xs end] + 50}] [expr {$y + 50}]
 }
 
-# the channel: metal2 tracks of one or more nets each, from the band up, with metal3 drops from
-# the blocks' risers, the lifts and the array's pins
+# channel tracks from the band up
 set channel {
     {ifb vbias vgf vn}
     {sl ivc}
@@ -1026,7 +1000,7 @@ foreach {name x y edge} $floorplan {
 }
 clash $shapes
 
-# port labels on small patches of metal3 in the top cell
+# a port label needs paint of the top cell under it
 foreach net $ports k [lsearch -all $ports *] {
     lassign [lindex $where($net) 0] x y
     box values [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$y + 40}]
