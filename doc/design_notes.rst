@@ -182,9 +182,39 @@ The replica stays at four fingers, because its three-finger form raised σ(gm) f
 Drawn core
 ----------
 
-kembias_core is drawn by layout/kembias_core.tcl, which calls the kit's Magic device generators and places and wires the cells they make. ``make layout`` writes build/layout/kembias_core.mag and kembias_core.gds, and ``make picture`` renders doc/kembias_core_layout.png from that GDS. The picture shows drawn geometry only. Every count and unit size is set in the tables at the top of the script, and the arrays are laid out from those counts, so a resize is an edit of the tables.
+kembias_core is drawn by layout/kembias_core.tcl, which calls the kit's Magic device generators and places and wires the cells they make. ``make layout`` writes build/layout/kembias_core.mag and kembias_core.gds, and ``make picture`` renders doc/kembias_core_layout.png from that GDS. The picture shows drawn geometry only. Every count, unit size and MIM column is set in the tables at the top of the script, and the length of xrref, the width of xsinj and the finger count of xrc are one entry each there.
 
-The devices stand in rows beside a bundle of vertical spines, with the MIM capacitor columns to the right of the spines. From the bottom, the rows are the long resistors, the single NMOS devices of the reference and the replica, the followers' shunt row, the level-shift row, the native followers, the follower cascodes, Rpc with Cpc, the cascode array, the mirror array, xpc with xsup, and the reference pair. The four rows from the shunt row to the follower cascodes hold the followers and every device on their X, level-shift and shunt-gate nodes, so those nodes reach no other row.
+The core is 464.9 µm wide and 520.6 µm high, 0.242 mm² (the figure kembias_core.area_um2 of ``signoff run signoff/kembias_core.toml``), against 0.475 mm² for the previous drawing. The MIM capacitors fill the upper 336 µm as one array. The devices stand below it in blocks, each wired inside by its own rails and straps, and a channel of metal2 tracks between the blocks and the array joins them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Place and size
+     - Contents
+   * - MIM array
+     - top, 465 by 336 µm
+     - 14 columns of 10 unit sites, each column listed from its foot in the script's mim_plan
+   * - Reference
+     - bottom right, 250 by 172 µm
+     - the PMOS mirror and output array, with the cascodes xca, xcb and xcrep in a row over it
+   * - Followers
+     - top left of the band, 92 by 77 µm, under Cls and Clsr
+     - the follower cascodes, the three rows of native followers, the level shifts, and a row of the sinks, the shunt devices, the gate stoppers and Riso
+   * - Resistors
+     - between the followers and the reference, 56 by 102 µm
+     - Rref, Rg and Rpc
+   * - vcas resistors
+     - beside the followers, 18 by 92 µm
+     - Rvc and Rvf
+   * - Pair
+     - bottom left, 156 by 67 µm
+     - the pair strings with xnc and xsense
+   * - Devices
+     - right of the pair, 52 by 14 µm
+     - xrep, xrc, xdump, xsinj, xbc, xpc and xsup in one row
+
+The matched devices are arranged as follows.
 
 .. list-table::
    :header-rows: 1
@@ -192,78 +222,141 @@ The devices stand in rows beside a bundle of vertical spines, with the MIM capac
    * - Devices
      - Arrangement
    * - xpa, xpb and the output units xprep, xpfb, xpfr, xpvc
-     - 87 units of 16 µm by 4 µm in rows of 14, common centroid, with a ring of dummy units
-   * - Cascodes xca, xcb, xcrep
-     - 54 units of 8 µm by 0.5 µm in 3 rows of 18, common centroid, dummy ring
-   * - Follower cascodes xcfb, xcfr
-     - one row of 16 units over the followers, each two 8 µm by 0.5 µm fingers on a shared drain, 14 units of xcfb and then 2 of xcfr, with a dummy at each end. They are not matched.
-   * - Native followers xfrt, xfrb, xft, xfb
-     - one row of 19 sites holding 16 units, each two 10 µm by 0.9 µm fingers on a shared drain, mirrored about the xfrt unit at its centre (common centroid). xft, xfb and xfrb each have an odd unit count, so one unit of each sits off the mirror beside a dummy. A dummy stands at each end and a dummy row above and below.
-   * - Reference pair xa1, xa2, xb1 to xb8, xnc and xsense
-     - 12 strings of 14 fingers (5 µm by 0.15 µm) in 2 rows of 11, common centroid, with dummy strings around
-   * - Shunt row
-     - xrgr, xnlsr, xsr, xnls as one unit of three 4 µm by 4 µm fingers, xrgs, the seven units of xs and Riso, from left to right
-   * - Level-shift row
-     - Clsr, the level-shift resistors and Cls, from left to right
-   * - xpc, xsup and the other single NMOS devices
-     - one row each, every device in its own guard ring
-   * - Resistors
-     - straight res_high_po segments with a dummy segment at each end of a block. Rref is one segment of 95.2 µm, Rg 14 of 90 µm, Rvf 3 of 70 µm, Rvc 2 of 85 µm and Rpc 6 of 90 µm. The level shifts are interdigitated, seven 56.5 µm segments of xrlsr around one 56.5 µm segment of xrls. The gate stoppers xrgr and xrgs are single segments without dummies.
+     - 87 units of two 16 µm by 8 µm fingers on a shared drain, in 7 rows of 13, common centroid. xpvc, the only group of odd unit count, takes the centre site, and the four sites left over hold dummy units. A row of dummy units lies above and below, and a dummy finger ends every row.
+   * - Pair strings xa1 to xa8 and xb1 to xb32
+     - 8 rows of 5 strings of 56 fingers, common centroid, with a row of dummy strings above and below. A 14-finger string ends every row. Two of them are xnc and xsense, at the right ends of the middle rows, and the others are dummies.
+   * - xrep and xrc
+     - side by side in one row, the replica's drain node nrd joined between them
+   * - Native followers xft, xfb, xfrt, xfrb
+     - three rows, output, replica and output. Each row is one device of composite fingers around shared drains (nout, nf, ifb, nf, nout for the output follower), 56 fingers in each output row and 16 in the replica row, with a dummy finger at both ends. The replica row is centred on the output rows, so both followers share one centroid.
+   * - Level shifts xrlsr and xrls
+     - seven 56.5 µm segments of xrlsr around one of xrls, with a dummy segment at both ends
+   * - Other resistors
+     - straight segments with a dummy segment at both ends of each resistor: Rref one segment of 95.2 µm, Rg 14 of 90 µm, Rpc 6 of 90 µm, Rvc 2 of 85 µm and Rvf 3 of 70 µm
    * - MIM capacitors
-     - Cdec, Cvc, Cd and Cg in columns of at most 19 units, one capacitor a column. Cpc forms a row with Rpc next to the cascodes, and Cls and Clsr sit in the level-shift row.
+     - Cls and Clsr at the foot of the first two columns, Cdec next to them, Cg in three columns, then Cd, Cpc and Cvc at the feet of their own columns. Cdec fills the columns above the small capacitors and three columns of its own.
 
-Each device terminal rises on metal2 to a horizontal metal3 track in a channel beside its row. A net that leaves its channel, and every port, runs on a vertical metal2 spine, and the ports are labelled on their spines. The plates of the capacitor columns leave in metal4 to metal3 tracks below the columns. Tracks are 1.2 µm apart and spines 3 µm apart.
+Each row of devices has horizontal metal2 rails at fixed heights, one a net, over the diffusion for sources and drains and over the gate contacts for gates, and every terminal takes a via straight up to its rail. Vertical metal3 straps join a net's rails and rise to the block's top edge. The channel has 13 tracks at 0.9 µm pitch, each holding one or more nets in ranges that do not overlap (the script's channel table), with metal3 drops from the blocks and from the array's pins. The pair and the device row lie under the other blocks, so their nets run on metal4 just above the pair and rise to the channel between the resistors and the reference block. Before it writes the cell, the script checks every rail, strap and via against the others for touching nets and for spacing.
 
-The followers' high-impedance nodes are kept short and away from other nets. Their spines (ifb, sl, sg, nout, nf, ifr, slr, fg, nfr and ng, the script's quiet_nets) stand nearest the rows and 6 µm from the next spine, and their tracks are the ones nearest the devices they serve. ifb, sl and sg keep an empty track beside them. The follower drains leave above their row and the gates and sources below, so vgf runs in other channels than the X node. The follower cascodes face their drains down onto the followers, with their sources and gates above. In the level-shift row the top plate of Cls leaves at its upper edge and its bottom plate at its foot, as the two ends of xrls do, so ifb stays above the row and sl below it. sg never leaves the shunt row's channel. The mirror units xpfb and xpfr stay in the common-centroid array, and their drains pfb and pfr, the low-impedance cascode sources, run the distance to the cascode row.
+The MIM plates join along a column. Each capacitor's top plates leave at the foot of its first column through a metal4 bar under the array, and Cdec's pieces above the small capacitors join through a metal4 bar over the array. The bottom plates leave through 0.3 µm metal3 strips on the outer edge of each column to a bar of their net under the array, and the vss plates also meet in a bar over it.
 
-The follower and follower cascode units put one drain between two fingers, which halves the drain junction on ifb and ifr against the schematic's separate fingers, and xnls shares its drains on sl in the same way. The extracted devices keep the schematic's widths, lengths and counts. Only their drain areas and perimeters differ.
+Guard rings are the generators' own. They abut within the PMOS array, the cascode rows, the pair and the resistor rows, and the native rows and the other devices keep rings of their own. A unit whose source is on the body net is tied to its ring in local interconnect, and the cascode rows' n-wells are tapped through the ring's own metal1 on the left. Dummy fingers at the ends of a device have all terminals on the net of the column beside them. Dummy strings have all their columns shorted and tied to vss, and dummy resistor segments have both heads on their ring, so every dummy drops out of the match. The generator limits a MIM to 30 µm a side without an error, so the script raises the limit for the 32 µm Cls.
 
-Guard rings are the generators' own, abutted within the PMOS arrays and the follower cascode row. A unit whose source is on the body net is tied to its ring in local interconnect. A dummy NMOS unit other than a dummy string is shorted in metal1 and tied to its ring in place, and the substrate joins it to vss, so it takes no track. PMOS dummies keep their tracks to vdd, because nothing else ties the n-well of the cascode rows. The gate contacts of a unit of parallel fingers are joined in metal1 on both sides. The native units keep separate rings because abutted ones leave their tip implants 0.66 µm apart, under hvntm.2. Segments of the two level-shift resistors keep separate rings too, since rings of unequal length put their contacts out of line (licon.2). The generator limits a MIM to 30 µm a side without an error, so the script raises its limit for the 32 µm Cls.
+Room is kept for two later changes.
 
-The schematics lost their estimated wire capacitors, which LVS cannot match. Nothing else in circuit/ was changed for the layout.
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Room
+   * - RC on the level-shift sinks' gate line (nvd)
+     - the fourth and fifth MIM columns from the left, 18 empty unit sites (up to about 36 pF), over the vcas resistor block, and 14 µm beside Rvf in that block for a res_high_po of a few hundred µm in straight segments
+   * - xprep split into two common-centroid halves with a switch each
+     - the mirror array's table takes the two halves as two entries with drains of their own, and a spare rail height is free in every array row. The switches go in the cascode row right of xcrep, where about 190 µm is free.
+
+Two halves of 50 fingers are 25 units each, an odd count, and only one group can take the centre site, so such a split needs halves of even unit count or units of one finger.
 
 Extraction against the schematic
 --------------------------------
 
-LVS merges series segments by length, but the res_high_po model gives every segment its own head resistance and 0.247 µm of extra length. A resistor drawn in n segments therefore simulates n − 1 heads above its single schematic device. Rref is drawn whole for this reason. The extracted xrlsr is about 2.4 % above its schematic value while xrls, in one segment, is exact. With the core extracted, gm at tt is 24.59 mS against 24.63 mS on the schematic (``signoff sim signoff/kembias_core.toml op --corner tt``, with and without ``--schematic``).
+LVS merges series segments by length, but the res_high_po model gives every segment its own head resistance and 0.247 µm of extra length. A resistor drawn in n segments therefore simulates n − 1 heads above its single schematic device. Rref is drawn whole for this reason. The extracted xrlsr is about 2.4 % above its schematic value while xrls, in one segment, is exact. With the core extracted, gm at tt is 24.58 mS against 24.61 mS on the schematic (``signoff run signoff/kembias_core.toml`` and ``signoff sim signoff/kembias_core.toml op --corner tt --schematic``).
 
-The output follower's X node (ifb), its level-shift node sl and the shunt gate sg are one node at the follower's crossover, through Cls, so their capacitances to other nets add. The table gives the wiring capacitance of the followers' nodes, the sum of the Cw elements on each net in the netlist that ``signoff extract signoff/kembias_core.toml kembias_core`` writes. The first drawing had the follower cascodes spread through the cascode array and single-finger follower units.
+The output follower's X node (ifb), its level-shift node sl and the shunt gate sg are one node at the follower's crossover, through Cls, so their capacitances to other nets add. The table gives the wiring capacitance of the followers' nodes and of the two filtered gates, the sum of the Cw elements on each net in the netlist that ``signoff extract signoff/kembias_core.toml kembias_core`` writes. The previous drawing is the 0.475 mm² core of the previous circuit, whose followers had a quarter of the fingers.
 
 .. list-table::
    :header-rows: 1
 
    * - Net
-     - First drawing (fF)
+     - Previous drawing (fF)
      - This drawing (fF)
    * - ifb
-     - 395
      - 177
+     - 171
    * - xbuf_sl
-     - 204
      - 128
+     - 127
    * - sg
-     - 67
      - 9
+     - 5
    * - xbuf_nf
-     - 150
      - 87
+     - 85
    * - xbuf_nout
-     - 145
      - 80
+     - 66
    * - ifr
-     - 161
      - 75
+     - 40
    * - fg
-     - 96
      - 46
+     - 30
+   * - vpf
+     - 567
+     - 1372
+   * - xref_vpcf
+     - 288
+     - 216
 
-About 90 fF of ifb's wiring is to sl, mostly between the plates of Cls inside its own cell and in parallel with Cls, so it does not load the loop. The rest of the wiring from ifb, sl and sg to other nets is about 140 fF, against about 470 fF on the first drawing. Extracted alone in Magic, the device cells carry about 86 fF of it, most of it in the drain columns of the follower and cascode units and 20 fF in the bottom plate of Cls, and these stay under any placement. On the followers as they were before the redesign above, this drawing read 99.1 Ω at the slow corners, and each 50 fF on ifb, sl or sg was worth about 4 to 5 Ω there.
+About 91 fF of ifb's wiring is to sl, between the plates of Cls inside its own cell and in parallel with Cls, as before. Most of the rest is to vgf (26 fF), nf (18 fF) and pfb (10 fF), the nets beside the 28 drain columns of the output follower's top section and the 14 of its cascode. The straps and tracks of ifb, sl and sg are each under 75 µm long. The previous drawing read 80.5 Ω for z10meg at hot_slow on the previous circuit, and each 50 fF on ifb, sl or sg was worth about 4 to 5 Ω there.
 
-vpcf and vpf are held to vdd by Cpc and Cf, so their wiring to any other net lets supply ripple in. The PMOS gates leave below their rows, away from the drains, and Cpc and Rpc sit between the cascode array and the follower cascodes. vpcf carries 288 fF of wiring and vpf 567 fF, mostly to vdd.
+vpf and vpcf are held to vdd by Cf (22 MIM units in kembias_mirror) and Cpc, so their wiring to any other net lets supply ripple in. vpf carries 993 fF to vdd and 143, 97, 40 and 32 fF to prep, pfb, vp and pfr, almost all of it between the gate poly and the drain columns of the array's 174 fingers of 8 µm, against 87 fingers of 4 µm before. Its rails run on the gate contacts, away from the drain rails, with a vdd rail between. vpcf carries 120 fF to vdd, 34 fF to vss and 17, 16 and 8 fF to ird, prep and pfb. Its channel track lies between the vss and vdd tracks.
 
-The extracted core's figures at each corner are in the README's results table, from ``signoff run signoff/kembias.toml`` and ``signoff run signoff/kembias_core.toml``. The core is 0.475 mm², most of it the MIM columns.
+These figures come from the extracted core in the project's testbenches:
 
-Run times on this machine: ``make layout`` about 5 s, ``signoff extract signoff/kembias_core.toml kembias_core`` about 35 s, ``signoff run signoff/kembias_core.toml -j 7`` about 3 minutes (DRC in KLayout and Magic 144 s, LVS 41 s), and ``signoff run signoff/kembias.toml -j 7`` about 15 minutes, most of it the transients and the 150 mismatch samples on the extracted netlist.
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Previous drawing and circuit
+     - This drawing
+     - Command
+   * - z10meg_ohm, hot_slow
+     - 80.5 Ω
+     - 81.4 Ω
+     - ``signoff sim signoff/kembias.toml zback --corner hot_slow``
+   * - zpeak_ohm, hot_slow
+     - 85.0 Ω
+     - 82.8 Ω, at 5.3 MHz
+     - the same run
+   * - pm_fvf_deg, cold_fast
+     - 76.3°
+     - 70.1°
+     - ``signoff sim signoff/kembias.toml stability --corner cold_fast``
+   * - pm_replica_deg, cold_fast
+     - 89.5°
+     - 88.7°
+     - the same run
+
+The previous figures are the README's results table, which holds the previous circuit as well as the previous drawing, so the differences are not the drawing's alone. ``signoff run signoff/kembias_core.toml -j 2`` passes on this drawing: zero DRC errors in KLayout and Magic, an LVS match, gm on the extraction at every corner (24.58, 21.74, 27.09, 28.27 and 21.53 mS at tt, slow, fast, cold_fast and hot_slow) and the planted layout fault failing LVS. ``signoff run signoff/kembias.toml`` has not been run on this drawing, nor ``signoff run signoff/kembias_headroom.toml``, so the README's results table and the datasheet still describe the previous drawing and circuit, and the ripple, noise, start-up and mismatch rows are not checked on this core.
+
+Run times on this machine, shared with other work: ``make layout`` about 5 s, ``signoff extract signoff/kembias_core.toml kembias_core`` about 25 s, and ``signoff run signoff/kembias_core.toml -j 2`` about 5 minutes (DRC in KLayout and Magic 151 s, LVS 57 s, the op testbench at five corners 238 s and the planted fault 44 s).
+
+Traps met in the compact drawing
+--------------------------------
+
+Metal1 down the diffusion columns
+   The generator draws metal1 over every source and drain column. With four times the follower fingers, the first extraction of this drawing put 225 fF of wiring on ifb, 155 fF on nf and 107 fF on nout, most of it between neighbouring columns and from the columns to the gates. The followers, their cascodes, the PMOS array and the single devices are now drawn without it (viasrc and viadrn 0), and each rail takes a contact and a via only where it crosses its column. ifb fell to 170 fF, nf to 84 fF and nout to 66 fF, and vpf's wiring to the drain nets by about a quarter.
+
+MIM bottom plates and the capm spacing
+   Metal3 strips from the bottom plates to the bars under and over the array stood within 1.34 µm of the capm and gave over a hundred capm.11 errors in Magic. The strips now run on the outer 0.3 µm of each column's plate.
+
+MIM cell extent
+   The generator's metal4 reaches 0.6 µm past the metal3 plate at the ends of a column, so strips drawn from the cell's extent missed the plate. Every bottom plate floated and LVS counted 19 capacitors against 7. The strips now overlap the plate by 1 µm.
+
+Cls taller than the pitch
+   The 32 µm Cls unit is 0.8 µm taller than the 31.6 µm site, and the Cdec segment above it came within 1.2 µm of its bottom plate (capm.2b). A column now advances by the taller of the sites and the cell.
+
+Rails of one net too close
+   The gate stopper's head rail stood closer than 0.14 µm to the shunt devices' gate rail of the same net sg, and sl's rail as close to nvd's once its via was counted (met2.2 in KLayout and Magic). The small resistors' heads now take their vias on the outer level. The script's own check of rails and straps now includes the vias and the spacing between shapes of one net.
+
+Straps of separate blocks
+   A riser of the follower block and a drop of the channel, drawn in different cells, stood 5 nm apart (met3.2). The script now checks the shapes of all blocks together, in the top cell's coordinates.
+
+Floating wells in the device row
+   xpc and xsup sat in wells of their own that nothing tied to vdd (LVS: port vdd lacks a pfet body). A device whose source is on its body now joins its ring in local interconnect.
+
+sl over the previous figure
+   sl first read 134 fF, above the previous drawing's 128 fF, because its strap to Cls ran up through the follower rows and along the channel. Cls moved to the first column, over the level shifts, and the strap now rises over the level-shift segments from the xrls head, which gives 127 fF.
 
 Planted faults
 --------------
