@@ -182,7 +182,7 @@ The replica stays at four fingers, because its three-finger form raised σ(gm) f
 Drawn core
 ----------
 
-kembias_core is drawn by layout/kembias_core.tcl, which calls the kit's Magic device generators and places and wires the cells they make. ``make layout`` writes build/layout/kembias_core.mag and kembias_core.gds, and ``make picture`` renders doc/kembias_core_layout.png from that GDS. The picture shows drawn geometry only. Every count, unit size and MIM column is set in the tables at the top of the script, and the length of xrref, the width of xsinj and the finger count of xrc are one entry each there.
+kembias_core is drawn by layout/kembias_core.tcl, which calls the kit's Magic device generators and places and wires the cells they make. ``make layout`` writes build/layout/kembias_core.mag and kembias_core.gds, and ``make picture`` renders doc/kembias_core_layout.png from that GDS. The picture shows drawn geometry only. Every count, unit size and MIM column is set in the tables at the top of the script, and the length of xrref, the width of xsinj and the finger count of xrc are one entry each there. Rref can grow by about 3 µm before its block meets the pair, and the device row has about 5 µm to spare for a wider xsinj or more xrc fingers.
 
 The core is 464.9 µm wide and 520.6 µm high, 0.242 mm² (the figure kembias_core.area_um2 of ``signoff run signoff/kembias_core.toml``), against 0.475 mm² for the previous drawing. The MIM capacitors fill the upper 336 µm as one array. The devices stand below it in blocks, each wired inside by its own rails and straps, and a channel of metal2 tracks between the blocks and the array joins them.
 
@@ -202,7 +202,7 @@ The core is 464.9 µm wide and 520.6 µm high, 0.242 mm² (the figure kembias_co
      - top left of the band, 92 by 77 µm, under Cls and Clsr
      - the follower cascodes, the three rows of native followers, the level shifts, and a row of the sinks, the shunt devices, the gate stoppers and Riso
    * - Resistors
-     - between the followers and the reference, 56 by 102 µm
+     - between the vcas resistors and the reference, 56 by 102 µm
      - Rref, Rg and Rpc
    * - vcas resistors
      - beside the followers, 18 by 92 µm
@@ -234,7 +234,7 @@ The matched devices are arranged as follows.
    * - Other resistors
      - straight segments with a dummy segment at both ends of each resistor: Rref one segment of 95.2 µm, Rg 14 of 90 µm, Rpc 6 of 90 µm, Rvc 2 of 85 µm and Rvf 3 of 70 µm
    * - MIM capacitors
-     - Cls and Clsr at the foot of the first two columns, Cdec next to them, Cg in three columns, then Cd, Cpc and Cvc at the feet of their own columns. Cdec fills the columns above the small capacitors and three columns of its own.
+     - Cls and Clsr at the foot of the first two columns, Cdec next to them, then the two reserved columns, Cg in three columns, and Cd, Cpc and Cvc at the feet of their own columns. Cdec fills the columns above the small capacitors, the top of the second reserved column and four columns of its own.
 
 Each row of devices has horizontal metal2 rails at fixed heights, one a net, over the diffusion for sources and drains and over the gate contacts for gates, and every terminal takes a via straight up to its rail. Vertical metal3 straps join a net's rails and rise to the block's top edge. The channel has 13 tracks at 0.9 µm pitch, each holding one or more nets in ranges that do not overlap (the script's channel table), with metal3 drops from the blocks and from the array's pins. The pair and the device row lie under the other blocks, so their nets run on metal4 just above the pair and rise to the channel between the resistors and the reference block. Before it writes the cell, the script checks every rail, strap and via against the others for touching nets and for spacing.
 
@@ -297,7 +297,7 @@ The output follower's X node (ifb), its level-shift node sl and the shunt gate s
      - 288
      - 216
 
-About 91 fF of ifb's wiring is to sl, between the plates of Cls inside its own cell and in parallel with Cls, as before. Most of the rest is to vgf (26 fF), nf (18 fF) and pfb (10 fF), the nets beside the 28 drain columns of the output follower's top section and the 14 of its cascode. The straps and tracks of ifb, sl and sg are each under 75 µm long. The previous drawing read 80.5 Ω for z10meg at hot_slow on the previous circuit, and each 50 fF on ifb, sl or sg was worth about 4 to 5 Ω there.
+About 91 fF of ifb's wiring is to sl, between the plates of Cls inside its own cell and in parallel with Cls, as before. Most of the rest is to vgf (26 fF), nf (18 fF) and pfb (10 fF), the nets beside the 28 drain columns of the output follower's top section and the 14 of its cascode. The straps and tracks of ifb, sl and sg are each under 75 µm long. On the previous drawing each 50 fF on ifb, sl or sg was worth about 4 to 5 Ω of z10meg at the slow corners.
 
 vpf and vpcf are held to vdd by Cf (22 MIM units in kembias_mirror) and Cpc, so their wiring to any other net lets supply ripple in. vpf carries 993 fF to vdd and 143, 97, 40 and 32 fF to prep, pfb, vp and pfr, almost all of it between the gate poly and the drain columns of the array's 174 fingers of 8 µm, against 87 fingers of 4 µm before. Its rails run on the gate contacts, away from the drain rails, with a vdd rail between. vpcf carries 120 fF to vdd, 34 fF to vss and 17, 16 and 8 fF to ird, prep and pfb. Its channel track lies between the vss and vdd tracks.
 
