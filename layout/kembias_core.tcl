@@ -26,11 +26,11 @@ set cascodes {
 # reference pair: name, strings, drain, source; short strings end the rows
 set string_device sky130_fd_pr__nfet_01v8
 set string_unit {w 5 l 0.15}
-set pair_fingers 56
+set pair_fingers 28
 set pair_columns 5
 set pair_array {
-    xa 8  vn vss
-    xb 32 nb ns
+    xa 4  vn vss
+    xb 16 nb ns
 }
 set short_fingers 14
 set short_strings {xnc vpc vss xsense vsu vss}
@@ -63,7 +63,7 @@ set devices {
 # res_high_po in straight segments: name, width, length, segments, first end, last end
 # every segment adds a head resistance, so rref stays whole
 set resistors {
-    xrref 2.85 95.2 1  ns  vss
+    xrref 2.85 94.9 1  ns  vss
     xrg   0.69 1260 14 ird vgf
     xrvc  0.69 170  2  ivc nvd
     xrvf  0.69 210  3  ivc vcas
