@@ -1,7 +1,7 @@
 Design review
 =============
 
-The kembias architecture was reviewed before design work by reviewers who had only the specification and that document. They worked concrete cases by hand against the kit's model files and ran no simulation. A second reading of the architecture added the last two rows. Each row below gives the failing case, its severity, the fix taken, and the run that covers it. The covering rows run in ``signoff run signoff/kembias.toml`` at tt, slow, fast, cold_fast and hot_slow, and the device margins in ``signoff run signoff/kembias_headroom.toml``. The review of the first cut added the next five rows, and the review of the drawn core with the model added the last three.
+The kembias architecture was reviewed before design work by reviewers who had only the specification and that document. They worked concrete cases by hand against the kit's model files and ran no simulation. A second reading of the architecture added the last two rows. Each row below gives the failing case, its severity, the fix taken, and the run that covers it. The covering rows run in ``signoff run signoff/kembias.toml`` at tt, slow, fast, cold_fast and hot_slow, and the device margins in ``signoff run signoff/kembias_headroom.toml``. The review of the first cut added the next five rows, the review of the drawn core with the model the next three, and the review of the work on gm over mismatch the last four.
 
 .. list-table::
    :header-rows: 1
@@ -75,3 +75,19 @@ The kembias architecture was reviewed before design work by reviewers who had on
      - noise margin only
      - None taken. The model's source shares show that 97 to 99 % of the diode's gate noise takes the path through the output sink, whose current noise the output follower turns into gate voltage. The replica sink's path is filtered by Rg and Cg, and the path through vcas is under 3 %. An RC on the sinks' gate line would remove both shares, and is the repair to take if a noise row needs it. drain_noise is at most 0.020 % against 0.05 %, and the added noise figure at most 2e-5 dB.
      - share_vcas_diode_pct, share_level_shift_sinks_pct and diode_output_sink_pct of the model testbench, drain_noise row
+   * - The out-of-reach analysis of gm over mismatch counted only the replica. It said that σ(gm) at cold_fast could reach about 2.8 % only with a replica of about ten fingers (+250 µA), while the model's own variance table put 42 % of σ(gm)² in the pair strings, the reference PMOS and the followers, which can grow in gate area at the same current and current density.
+     - misread analysis, a row wrongly held out of reach
+     - The pair strings, the PMOS mirror and output units and both followers have four times their gate area at the same currents (attempt 5 in the design notes), and the row is not held out of reach.
+     - gm_sigma_pct and mismatch_*_pct of the model testbench, ``make yield`` (200 samples at cold_fast and hot_slow under another seed), gm_mismatch_crossings row
+   * - Typical gm raised for margin. The largest of 30 samples lies at the nominal times (1 + 2.04σ) with a spread of 0.51σ, and every 0.1 mS added at tt adds about 0.125 mS at cold_fast, so a typical gm raised from 24.59 toward 24.70 mS moves the cold_fast test by about as much as the area gains.
+     - risk to gm_mismatch_crossings
+     - Rref is set only to hold the typical gm at 24.59 mS, and the cold_fast ratio is not traded for gm_typical margin.
+     - gm_typical and gm_mismatch_crossings rows
+   * - The cascode bias string xnc and the start-up sense string xsense are instances of the pair's string. At 28 fingers a string and the same density xnc would carry 1.7 µA instead of 3.4, xpc's VSG would drop by 65 to 90 mV, and the mirrors would fall under 50 mV of saturation margin.
+     - risk to ripple and to the mirror margins
+     - The pair uses a 28-finger string of its own, and xnc and xsense stay on the 14-finger string. The least saturation margin is 59 mV on the schematic.
+     - sat_margin and injector rows of signoff/kembias_headroom.toml, ripple row
+   * - Side b of the pair had its drains on vp, which follows vdd, so the pair's DIBL carried the supply into the reference current, and through the vcas branch, which has no cascode, into M1's drain voltage.
+     - gm error at 1.98 V
+     - A native cascode (nfet_03v3_nvt, 10 µm by 0.5 µm) with its gate on vn holds side b's drains near vn. On the schematic at cold_fast, moving the bias chain's supply alone from 1.8 to 1.98 V moves gm by +0.15 % instead of +0.46 %. The rest of the supply term, about +0.5 %, is M2's DIBL in the LNA fixture, which the bias chain does not see. The cascode has no room at 1.62 V with ss models, where vp sits only 35 mV (slow) to 170 mV (hot_slow) above vn, so it runs in triode there and merely passes side b's current. The headroom testbench leaves it out of the saturation margin for that reason.
+     - gm_supply_pct of the model testbench, gm rows, sat_margin row, startup, settle_ramp and settle_pd rows
