@@ -82,7 +82,7 @@ PATH_FIGURES = [
 
 MISMATCH_FIGURES = [
     ("mismatch_replica_pct", "replica and its cascode"),
-    ("mismatch_pair_pct", "reference pair strings and side b's cascode"),
+    ("mismatch_pair_pct", "reference pair strings"),
     ("mismatch_reference_pmos_pct", "reference PMOS and cascodes"),
     ("mismatch_followers_pct", "followers and shunt devices"),
     ("mismatch_lna_pct", "M1 and M2 of the LNA"),

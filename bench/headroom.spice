@@ -19,8 +19,6 @@ foreach device xdut.xcore.xbuf.xrep xdut.xcore.xbuf.xrc xdut.xcore.xbuf.xsr xdut
   end
 end
 
-* the pair's side b cascode xbc is left out. at ss and 1.62 v vp sits only 35 to 170 mv over
-* vn, so it runs in triode and only passes side b's current. it cascodes where vdd is high
 foreach device xdut.xcore.xbuf.xfrt xdut.xcore.xbuf.xft
   let margin = (@m.{$device}.msky130_fd_pr__nfet_03v3_nvt[vds] - @m.{$device}.msky130_fd_pr__nfet_03v3_nvt[vdsat]) * 1e3
   if margin < sat_margin_mv

@@ -23,11 +23,12 @@ xsense hold sense vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8
 * delay
 * minimum switch, it opens the resistor in pd to save 0.35 ua
 xcharge charge pddrive vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 5 mohm on 15 pf gives about 75 us to the schmitt trip. the mirror's gates take
-* about 60 us to charge at the slow corner, and they must settle before rf is let in
+* 5 mohm on 22 pf gives about 110 us to the schmitt trip. the mirror's gates take
+* about 60 us to charge with ss models whatever the passives, and they must settle
+* before rf is let in, also where low passives shorten the window by 40 %
 xdelayres charge delay vss sky130_fd_pr__res_high_po w=0.35 l=5000
-xdelaycap delay vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35 m=6
-* minimum size empties 15 pf well inside a pd pulse
+xdelaycap delay vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35 m=9
+* minimum size empties 22 pf well inside a pd pulse
 xreset delay pddrive vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 2 um empties the node during the short hold pulse of a fast supply return
 xhold delay hold vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -60,28 +60,25 @@ xa4 vn vn vss vss kembias_pair_string
 
 * pair, side b: sixteen strings over rref (k = 4)
 * 112 and 448 fingers hold the pair's offset near 0.65 mv, about 1 % of gm
-xb1 nb vn ns vss kembias_pair_string
-xb2 nb vn ns vss kembias_pair_string
-xb3 nb vn ns vss kembias_pair_string
-xb4 nb vn ns vss kembias_pair_string
-xb5 nb vn ns vss kembias_pair_string
-xb6 nb vn ns vss kembias_pair_string
-xb7 nb vn ns vss kembias_pair_string
-xb8 nb vn ns vss kembias_pair_string
-xb9 nb vn ns vss kembias_pair_string
-xb10 nb vn ns vss kembias_pair_string
-xb11 nb vn ns vss kembias_pair_string
-xb12 nb vn ns vss kembias_pair_string
-xb13 nb vn ns vss kembias_pair_string
-xb14 nb vn ns vss kembias_pair_string
-xb15 nb vn ns vss kembias_pair_string
-xb16 nb vn ns vss kembias_pair_string
-
-* native cascode holds side b's drains near vn, so vdd no longer reaches the pair
-xbc vp vn nb vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.5 ad=2.9 as=2.9 pd=21.8 ps=21.8 mult=1 m=1
+xb1 vp vn ns vss kembias_pair_string
+xb2 vp vn ns vss kembias_pair_string
+xb3 vp vn ns vss kembias_pair_string
+xb4 vp vn ns vss kembias_pair_string
+xb5 vp vn ns vss kembias_pair_string
+xb6 vp vn ns vss kembias_pair_string
+xb7 vp vn ns vss kembias_pair_string
+xb8 vp vn ns vss kembias_pair_string
+xb9 vp vn ns vss kembias_pair_string
+xb10 vp vn ns vss kembias_pair_string
+xb11 vp vn ns vss kembias_pair_string
+xb12 vp vn ns vss kembias_pair_string
+xb13 vp vn ns vss kembias_pair_string
+xb14 vp vn ns vss kembias_pair_string
+xb15 vp vn ns vss kembias_pair_string
+xb16 vp vn ns vss kembias_pair_string
 
 * rref sets m1's gm, which scales as 1/r
-xrref ns vss vss sky130_fd_pr__res_high_po w=2.85 l=94.9 mult=1 m=1
+xrref ns vss vss sky130_fd_pr__res_high_po w=2.85 l=95.1 mult=1 m=1
 
 * pmos mirror, 1:1, lvt for headroom at 1.62 v
 * finger is 16 um x 8 um at 1.7 ua, and four fingers a branch give 512 um^2 a side

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The kembias architecture was reviewed before design work by reviewers who had only the specification and that document. They worked concrete cases by hand against the kit's model files and ran no simulation. A second reading of the architecture added the last two rows. Each row below gives the failing case, its severity, the fix taken, and the run that covers it. The covering rows run in ``signoff run signoff/kembias.toml`` at tt, slow, fast, cold_fast and hot_slow, and the device margins in ``signoff run signoff/kembias_headroom.toml``. The review of the first cut added the next five rows, the review of the drawn core with the model the next three, and the review of the work on gm over mismatch the last four.
+The kembias architecture was reviewed before design work by reviewers who had only the specification and that document. They worked concrete cases by hand against the kit's model files and ran no simulation. A second reading of the architecture added the last two rows. Each row below gives the failing case, its severity, the fix taken, and the run that covers it. The covering rows run in ``signoff run signoff/kembias.toml`` at tt, slow, fast, cold_fast and hot_slow, and the device margins in ``signoff run signoff/kembias_headroom.toml``. The review of the first cut added the next five rows, the review of the drawn core with the model the next three, and the review of the work on gm over mismatch the last five.
 
 .. list-table::
    :header-rows: 1
@@ -87,7 +87,11 @@ The kembias architecture was reviewed before design work by reviewers who had on
      - risk to ripple and to the mirror margins
      - The pair uses a 28-finger string of its own, and xnc and xsense stay on the 14-finger string. The least saturation margin is 59 mV on the schematic.
      - sat_margin and injector rows of signoff/kembias_headroom.toml, ripple row
-   * - Side b of the pair had its drains on vp, which follows vdd, so the pair's DIBL carried the supply into the reference current, and through the vcas branch, which has no cascode, into M1's drain voltage.
-     - gm error at 1.98 V
-     - A native cascode (nfet_03v3_nvt, 10 µm by 0.5 µm) with its gate on vn holds side b's drains near vn. On the schematic at cold_fast, moving the bias chain's supply alone from 1.8 to 1.98 V moves gm by +0.15 % instead of +0.46 %. The rest of the supply term, about +0.5 %, is M2's DIBL in the LNA fixture, which the bias chain does not see. The cascode has no room at 1.62 V with ss models, where vp sits only 35 mV (slow) to 170 mV (hot_slow) above vn, so it runs in triode there and merely passes side b's current. The headroom testbench leaves it out of the saturation margin for that reason.
-     - gm_supply_pct of the model testbench, gm rows, sat_margin row, startup, settle_ramp and settle_pd rows
+   * - A native cascode on side b of the pair (nfet_03v3_nvt, 10 µm by 0.5 µm, gate on vn) was added to take vdd off the pair's drains. At 1.62 V with ss models vp sits only 35 mV (slow) to 170 mV (hot_slow) above vn, and at ss, 0 C, 1.62 V with low passives 30 mV below it, so the cascode ran in triode and the saturation margin read −11.8 mV at slow and 6.2 mV at hot_slow. With the longer strings the pair's drains carry almost no supply, and on an intermediate circuit with 56-finger strings the cascode moved gm at cold_fast by only 0.13 % (schematic).
+     - blocks sat_margin, and no gain on gm
+     - The cascode was removed, and side b's drains are on vp again. The supply term that is left at cold_fast comes from M2's DIBL in the LNA fixture, which moves M1's drain voltage while the replica's stays put, and from the vcas branch.
+     - sat_margin row of signoff/kembias_headroom.toml, gm_supply_pct of the model testbench
+   * - The start window is set by a res_high_po and a MIM, and it is 41 % shorter at low passives than at the slow corner, while the time that the larger mirror gates take to charge is set by the transistors. At ss, 0 C, 1.62 V with low passives the six-plate window closed 59 µs after the ramp with vpf still 4 to 5 mV off, and settle_ramp read 182 µs against 200 µs (schematic of the same intermediate circuit).
+     - risk to settle_ramp and settle_pd at a crossing
+     - The delay capacitor is nine plates, about 1.5 times the six-plate window.
+     - settle_ramp and settle_pd rows, and the crossing runs of doc/crossings.rst

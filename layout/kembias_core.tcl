@@ -30,7 +30,7 @@ set pair_fingers 28
 set pair_columns 5
 set pair_array {
     xa 4  vn vss
-    xb 16 nb ns
+    xb 16 vp ns
 }
 set short_fingers 14
 set short_strings {xnc vpc vss xsense vsu vss}
@@ -55,7 +55,6 @@ set devices {
     xrep  sky130_fd_pr__nfet_01v8     5    0.15 4 vss  ng   nrd
     xdump sky130_fd_pr__nfet_01v8_lvt 4    0.5  1 vcas ird  ird
     xsinj sky130_fd_pr__nfet_01v8     4    0.5  1 vn   vsu  vp
-    xbc   sky130_fd_pr__nfet_03v3_nvt 10   0.5  1 nb   vn   vp
     xpc   sky130_fd_pr__pfet_01v8_lvt 2.5  2    1 vdd  vpc  vpc
     xsup  sky130_fd_pr__pfet_01v8     0.42 20   1 vdd  vss  vsu
 }
@@ -63,7 +62,7 @@ set devices {
 # res_high_po in straight segments: name, width, length, segments, first end, last end
 # every segment adds a head resistance, so rref stays whole
 set resistors {
-    xrref 2.85 94.9 1  ns  vss
+    xrref 2.85 95.1 1  ns  vss
     xrg   0.69 1260 14 ird vgf
     xrvc  0.69 170  2  ivc nvd
     xrvf  0.69 210  3  ivc vcas
@@ -713,7 +712,7 @@ proc pair_block {} {
     set row [concat $short [lrepeat $pair_columns $long] $short]
     set xs [abut $row 0]
     set height [info_of $long height]
-    set slots {vn -1.8 vss -0.9 nb 0 ns 0.9 vpc 1.8 vsu 1.8}
+    set slots {vn -1.8 vss -0.9 vp 0 ns 0.9 vpc 1.8 vsu 1.8}
     set y 0
     foreach line $grid k [lsearch -all $grid *] {
         set names [concat dummy $line dummy]
@@ -730,7 +729,7 @@ proc pair_block {} {
         incr y $height
     }
     set top [expr {$y - $height / 2 + [i 1]}]
-    foreach net {vn vss nb ns vpc vsu} x [list {*}[lmap k {-9 -6 -3 0} {expr {[lindex $xs end-1] + [i $k]}}] \
+    foreach net {vn vss vp ns vpc vsu} x [list {*}[lmap k {-9 -6 -3 0} {expr {[lindex $xs end-1] + [i $k]}}] \
             [expr {[lindex $xs end] - [i 1]}] [expr {[lindex $xs end] + [i 1]}]] {
         riser pair $net $x $top
     }
@@ -905,7 +904,7 @@ reference_block
 follower_block
 pair_block
 mim_block
-member_block devices {xrep xrc xdump xsinj xbc xpc xsup}
+member_block devices {xrep xrc xdump xsinj xpc xsup}
 resistor_block resistors {xrref xrg xrpc}
 
 # the room beside xrvf is for the resistor of a later rc on the sinks' gate line
@@ -934,7 +933,7 @@ foreach {name x y edge} $floorplan {
 }
 
 # the pair's and the device row's nets, on metal4 over the pair and lifted to the channel
-set lower {vn vss nb ns vpc vsu vcas ird vp vdd ng}
+set lower {vn vss ns vpc vsu vcas ird vp vdd ng}
 set lifts {vn 190.2 vss 199.0 ns 192.6 vpc 193.8 vcas 195.0 ird 196.2 vp 197.4 vdd 200.4 ng 201.6}
 foreach net $lower k [lsearch -all $lower *] {
     set y [i [expr {67.6 + 0.9 * $k}]]

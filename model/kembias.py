@@ -93,7 +93,7 @@ SWEEP = "dec 10 1e3 1e7"
 SOURCES = {
     "reference": [f"xcore.xref.xa{index}" for index in range(1, 5)]
                  + [f"xcore.xref.xb{index}" for index in range(1, 17)]
-                 + ["xcore.xref.xbc", "xcore.xref.xrref", "xcore.xref.xpa", "xcore.xref.xca", "xcore.xref.xpb",
+                 + ["xcore.xref.xrref", "xcore.xref.xpa", "xcore.xref.xca", "xcore.xref.xpb",
                     "xcore.xref.xcb", "xcore.xref.xpc", "xcore.xref.xnc", "xcore.xref.xsup",
                     "xcore.xref.xsense", "xcore.xref.xsinj", "xcore.xref.xrpc"],
     "mirror": ["xmirror.xrf", "xcore.xref.xprep", "xcore.xref.xcrep", "xcore.xref.xpfb",
@@ -121,7 +121,7 @@ DECOUPLING = "xcore.xbuf.xcdec"
 # matched devices of the population; each finger of the two pair strings draws apart,
 # and strings of one side are alike, so one string of each side is stepped finger by finger
 PAIR_STRINGS = {"xcore.xref.xa1": 4, "xcore.xref.xb1": 16}
-MATCHED = ["xcore.xref.xbc", "xcore.xref.xpa", "xcore.xref.xca", "xcore.xref.xpb", "xcore.xref.xcb",
+MATCHED = ["xcore.xref.xpa", "xcore.xref.xca", "xcore.xref.xpb", "xcore.xref.xcb",
            "xcore.xref.xpc", "xcore.xref.xprep", "xcore.xref.xcrep", "xcore.xref.xpfb",
            "xcore.xref.xcfb", "xcore.xref.xpfr", "xcore.xref.xcfr", "xcore.xref.xpvc",
            "xcore.xbuf.xrep", "xcore.xbuf.xrc", "xcore.xbuf.xfrt", "xcore.xbuf.xfrb",
@@ -1090,7 +1090,7 @@ class Corner:
 MISMATCH_GROUPS = {
     "replica": ["xcore.xbuf.xrep", "xcore.xbuf.xrc"],
     "lna": ["xlna.xm1", "xlna.xm2"],
-    "pair": ["xcore.xref.xa1", "xcore.xref.xb1", "xcore.xref.xbc"],
+    "pair": ["xcore.xref.xa1", "xcore.xref.xb1"],
     "reference_pmos": ["xcore.xref.xpa", "xcore.xref.xca", "xcore.xref.xpb", "xcore.xref.xcb",
                        "xcore.xref.xpc"],
     "output_mirror": ["xcore.xref.xprep", "xcore.xref.xcrep", "xcore.xref.xpfb",
