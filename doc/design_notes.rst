@@ -120,6 +120,21 @@ The fourth attempt measured the share of ff at 0 C with the op testbench on the 
 
 After the attempt, the model's breakdown of cold_fast is +15.3 % from the passives, −3.3 % from the MOS models at 27 C, +0.2 % from 0 C, +0.9 % from 1.98 V and +1.8 % of interaction, and ff at 0 C together is −1.7 %. The model's σ(gm) at cold_fast is 3.35 %, against 3.25 % from the 30 samples, and its expected largest of 30 samples is 30.15 mS with a spread of 0.48 mS. The fixed-seed run's largest, sample 28 at 30.90 mS, lies 9.5 % above the nominal and 1.6 spreads above that expectation. The draws move between devices with every netlist change, so another netlist would place it elsewhere within that spread. To keep the expected largest two spreads under 30.625 mS, σ(gm) must fall to about 2.8 % at cold_fast. The replica alone gives 2.4 % of the 3.35 %, and cutting it to the 1.5 % that this leaves needs about 2.4 times its area, ten fingers and about 250 µA more, beyond the own-current limit. The supply term left (+0.9 %) comes from side b of the pair, whose drains sit on vp, and from M1's drain, which follows vdd through M2's DIBL while the replica's does not. Removing either needs a new device in the reference or the replica branch. gm_mismatch_crossings therefore stays in signoff/pending as out of reach with its best figure, and so does the project's gm_sigma row, whose 3 % budget the replica alone nearly uses at the slow corner (model σ 4.3 % there).
 
+Start window against the larger mirror gates
+--------------------------------------------
+
+With the PMOS mirror and output units at 16 µm by 8 µm (four times their area, see gm over mismatch), vp and the bypassed vpf carry about 160 pF of gate and Cf. The injector can pull that node down only as fast as side a of the pair sinks the current that it passes, so the reference started about 20 µs later at the slow corner. The window closed at about 75 µs with the LNA current still 6 % low, and the rest decayed through Rf and about 160 pF with a time constant near 100 µs. The ramp testbench read 275 µs at the slow corner on the schematic. A four times wider injector changed it only to 210 µs, because the injector was not the limit. The window's delay capacitor was raised to six plates, and the ramp and pdrelease testbenches read 83 and 75 µs at the slow corner on the schematic. The window is a res_high_po and a MIM, so low passives shorten it by about 40 %, while the gates charge as slowly as the ss models make them. At ss, 0 C, 1.62 V with low passives the six-plate window closed 59 µs after the ramp with vpf 4 to 5 mV off, and settle_ramp read 182 µs (schematic, on an intermediate circuit whose pair had 56-finger strings). The delay capacitor is now nine plates, about 110 µs at tt.
+
+Side b cascode without room
+---------------------------
+
+A native cascode (nfet_03v3_nvt, 10 µm by 0.5 µm) with its gate on vn was put on side b of the pair, to hold side b's drains off vp and so take vdd off the reference current. vp sits one PMOS VSG under vdd and vn one string VGS over vss, and at 1.62 V with ss models they are only 35 mV (slow) to 170 mV (hot_slow) apart, and 30 mV the wrong way round at ss, 0 C, 1.62 V with low passives. The cascode ran in triode there, and the headroom testbench read −11 mV of saturation margin at the slow corner. It was worth little where it did work: on the schematic of an intermediate circuit with 56-finger strings, it moved gm at cold_fast by 0.13 %, because the long strings' drains carry almost no supply. It was removed. The supply term that is left at cold_fast comes mostly from the LNA fixture, where M2's DIBL moves M1's drain with vdd while the replica's drain stays put. On the schematic at cold_fast, moving the LNA's supply alone from 1.8 to 1.98 V raised gm by 0.47 %.
+
+Larger followers and the replica's drain
+----------------------------------------
+
+At four times their fingers and the same currents the native followers run at a lower VGS, and ird, which is the replica's gate plus the replica follower's VGS, fell by about 78 mV. The replica cascode xrc then has less VDS, its DIBL lowers the replica's drain by 3 to 4 mV against M1's, and the replica loop drives M1 a little harder. On the schematic this raised gm at cold_fast over gm at tt from 1.144 to 1.150. A replica cascode of ten or twelve fingers instead of eight brings the ratio back to 1.144 or 1.140, but it lowers gm by 0.9 to 1.5 % at tt. A shorter Rref that gives that back raises the own current by about 1.3 times the gm it restores, to 301 µA or more against the 300 µA limit. xrc stays at eight fingers.
+
 Saturation margin of the output mirrors
 ---------------------------------------
 
@@ -182,7 +197,7 @@ The replica stays at four fingers, because its three-finger form raised σ(gm) f
 Drawn core
 ----------
 
-kembias_core is drawn by layout/kembias_core.tcl, which calls the kit's Magic device generators and places and wires the cells they make. ``make layout`` writes build/layout/kembias_core.mag and kembias_core.gds, and ``make picture`` renders doc/kembias_core_layout.png from that GDS. The picture shows drawn geometry only. Every count, unit size and MIM column is set in the tables at the top of the script, and the length of xrref, the width of xsinj and the finger count of xrc are one entry each there. Rref can grow by about 3 µm before its block meets the pair, and the device row has about 5 µm to spare for a wider xsinj or more xrc fingers.
+kembias_core is drawn by layout/kembias_core.tcl, which calls the kit's Magic device generators and places and wires the cells they make. ``make layout`` writes build/layout/kembias_core.mag and kembias_core.gds, and ``make picture`` renders doc/kembias_core_layout.png from that GDS. The picture shows drawn geometry only. Every count, unit size and MIM column is set in the tables at the top of the script, and the length of xrref, the width of xsinj and the finger count of xrc are one entry each there. Rref can grow by about 3 µm before its block meets the pair, and the device row has at least 5 µm to spare for a wider xsinj or more xrc fingers.
 
 The core is 464.9 µm wide and 520.6 µm high, 0.242 mm² (the figure kembias_core.area_um2 of ``signoff run signoff/kembias_core.toml``), against 0.475 mm² for the previous drawing. The MIM capacitors fill the upper 336 µm as one array. The devices stand below it in blocks, each wired inside by its own rails and straps, and a channel of metal2 tracks between the blocks and the array joins them.
 
@@ -208,11 +223,11 @@ The core is 464.9 µm wide and 520.6 µm high, 0.242 mm² (the figure kembias_co
      - beside the followers, 18 by 92 µm
      - Rvc and Rvf
    * - Pair
-     - bottom left, 156 by 67 µm
+     - bottom left, 89 by 41 µm
      - the pair strings with xnc and xsense
    * - Devices
-     - right of the pair, 52 by 14 µm
-     - xrep, xrc, xdump, xsinj, xbc, xpc and xsup in one row
+     - right of the pair, 48 by 8 µm
+     - xrep, xrc, xdump, xsinj, xpc and xsup in one row
 
 The matched devices are arranged as follows.
 
@@ -223,8 +238,8 @@ The matched devices are arranged as follows.
      - Arrangement
    * - xpa, xpb and the output units xprep, xpfb, xpfr, xpvc
      - 87 units of two 16 µm by 8 µm fingers on a shared drain, in 7 rows of 13, common centroid. xpvc, the only group of odd unit count, takes the centre site, and the four sites left over hold dummy units. A row of dummy units lies above and below, and a dummy finger ends every row.
-   * - Pair strings xa1 to xa8 and xb1 to xb32
-     - 8 rows of 5 strings of 56 fingers, common centroid, with a row of dummy strings above and below. A 14-finger string ends every row. Two of them are xnc and xsense, at the right ends of the middle rows, and the others are dummies.
+   * - Pair strings xa1 to xa4 and xb1 to xb16
+     - 4 rows of 5 strings of 28 fingers, common centroid, with a row of dummy strings above and below. A 14-finger string ends every row. Two of them are xnc and xsense, at the right ends of the middle rows, and the others are dummies.
    * - xrep and xrc
      - side by side in one row, the replica's drain node nrd joined between them
    * - Native followers xft, xfb, xfrt, xfrb
@@ -232,7 +247,7 @@ The matched devices are arranged as follows.
    * - Level shifts xrlsr and xrls
      - seven 56.5 µm segments of xrlsr around one of xrls, with a dummy segment at both ends
    * - Other resistors
-     - straight segments with a dummy segment at both ends of each resistor: Rref one segment of 95.2 µm, Rg 14 of 90 µm, Rpc 6 of 90 µm, Rvc 2 of 85 µm and Rvf 3 of 70 µm
+     - straight segments with a dummy segment at both ends of each resistor: Rref one segment of 94.9 µm, Rg 14 of 90 µm, Rpc 6 of 90 µm, Rvc 2 of 85 µm and Rvf 3 of 70 µm
    * - MIM capacitors
      - Cls and Clsr at the foot of the first two columns, Cdec next to them, then the two reserved columns, Cg in three columns, and Cd, Cpc and Cvc at the feet of their own columns. Cdec fills the columns above the small capacitors, the top of the second reserved column and four columns of its own.
 
