@@ -269,14 +269,18 @@ def write_deck(folder, name, title, includes, body, control):
 
 
 def ngspice(folder, deck):
-    """Run a deck in batch mode; any error voids the run."""
-    log = os.path.join(folder, os.path.splitext(os.path.basename(deck))[0] + ".log")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, check=False)
-    with open(log) as handle:
+    """Run a deck in batch mode; any error voids the run. Returns what it printed."""
+    stem = os.path.join(folder, os.path.splitext(os.path.basename(deck))[0])
+    # ngspice's notes go to stderr unbuffered and would land inside a printed line, so the
+    # two streams are kept apart and only stdout is read for figures
+    with open(stem + ".log", "w") as log, open(stem + ".err", "w") as err:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=err,
+                                check=False)
+    with open(stem + ".log") as handle:
         text = handle.read()
-    problems = [line for line in text.splitlines()
+    with open(stem + ".err") as handle:
+        messages = handle.read()
+    problems = [line for line in (text + "\n" + messages).splitlines()
                 if re.search(r"\berror\b|fatal|not found|no such|could not|singular|aborted",
                              line, re.IGNORECASE) and "gmin" not in line.lower()]
     if result.returncode != 0 or problems:

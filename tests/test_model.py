@@ -268,3 +268,44 @@ def test_main_without_signoff_settings_fails(monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(name, raising=False)
     assert model.main([]) == 1
+
+
+# running ngspice
+
+def fake_ngspice(folder, script):
+    """A stand-in ngspice on PATH that runs a shell script in place of the deck."""
+    path = os.path.join(folder, "bin")
+    os.makedirs(path)
+    with open(os.path.join(path, "ngspice"), "w") as handle:
+        handle.write("#!/bin/sh\n" + script)
+    os.chmod(os.path.join(path, "ngspice"), 0o755)
+    return path
+
+
+def test_ngspice_reads_figures_from_stdout_alone(tmp_path, monkeypatch):
+    # the note on stderr comes before the figure's line ends, as unbuffered notes do
+    script = ("printf 'gm = 2.4'\nprintf 'Note: Starting dynamic gmin stepping\\n' >&2\n"
+              "printf '59e-02\\nid = -1.5e-3\\n'\n")
+    monkeypatch.setenv("PATH", fake_ngspice(str(tmp_path), script) + os.pathsep + os.environ["PATH"])
+    text = model.ngspice(str(tmp_path), str(tmp_path / "deck.sp"))
+    assert model.read_prints(text, ["gm", "id"]) == {"gm": pytest.approx(0.02459), "id": -1.5e-3}
+    assert "gmin" in (tmp_path / "deck.err").read_text()
+
+
+def test_ngspice_fails_on_an_error_in_either_stream(tmp_path, monkeypatch):
+    script = "echo 'gm = 1'\necho 'Error: no such vector xyz' >&2\n"
+    monkeypatch.setenv("PATH", fake_ngspice(str(tmp_path), script) + os.pathsep + os.environ["PATH"])
+    with pytest.raises(model.ModelError):
+        model.ngspice(str(tmp_path), str(tmp_path / "deck.sp"))
+
+
+def test_ngspice_fails_on_its_exit_code(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", fake_ngspice(str(tmp_path), "echo 'gm = 1'\nexit 1\n")
+                       + os.pathsep + os.environ["PATH"])
+    with pytest.raises(model.ModelError):
+        model.ngspice(str(tmp_path), str(tmp_path / "deck.sp"))
+
+
+def test_read_prints_refuses_a_garbled_figure():
+    with pytest.raises(model.ModelError):
+        model.read_prints("up68 = 2.48480Note: Starting dynamic gmin stepping\n", ["up68"])
