@@ -1,7 +1,7 @@
 kembias datasheet
 =================
 
-kembias is the gate-bias generator for the common-source device M1 of a 2.4 GHz receive LNA in SKY130, for the radio of a wearable medical patch. It holds M1's transconductance (gm) within 25 % of its typical 24.6 mS over process, supply and temperature without trim, and the noise of its own devices adds under 2e-5 dB to the LNA's noise figure (extracted core, ``signoff run signoff/kembias.toml``). Over mismatch, one of the 30 samples at cold_fast lies 0.28 mS above the window (see Unmet rows and caveats).
+kembias is the gate-bias generator for the common-source device M1 of a 2.4 GHz receive LNA in SKY130, for the radio of a wearable medical patch. It holds M1's transconductance (gm) within 25 % of its typical 24.6 mS over process, supply and temperature without trim, and the noise of its own devices adds under 2e-5 dB to the LNA's noise figure (extracted core, ``signoff run signoff/kembias.toml``). Over mismatch, the 30 fixed-seed samples at every corner stay within the window, and the project's own σ(gm) row is still missed at tt and slow (see Unmet rows and caveats).
 
 The bias is active and has a low output impedance. A replica of M1, four of its 5 µm by 0.15 µm fingers under an eight-finger cascode, is held at a copy of the reference current by a small flipped-voltage follower (FVF) in a loop. The loop node is filtered by Rg and Cg and drives an output FVF, a scaled copy of the replica's follower, at the cold end of the LNA's bias choke through Riso, with Cdec to ground. The current comes from a self-biased constant-gm beta multiplier on res_high_po, so M1's gm follows the reference resistor, and it reaches the replica and the followers through a cascoded PMOS mirror whose gate line is filtered by Rf and Cf. A start window in the power-down block bypasses both filters during power-up and after power-down release.
 
@@ -94,25 +94,25 @@ Each figure below names the run that made it and says whether it comes from the 
 Supply current and power-down
 -----------------------------
 
-The own current, the LNA excluded, is 297.7 µA at tt on the extracted core (current row, ramp testbench, averaged over the last 20 µs of a 400 µs transient). With pd asserted from power-up, the pdcurrent testbench averages the own and the LNA current over 200 to 300 µs of a transient at each corner. Both are reported in the pd_current and pd_lna_current rows above. The clamps hold vp to vdd and vn, vsu, ird, ifb, vbias and vcas to vss, so the LNA carries under 1 nA. kembias itself draws 0.52 to 1.59 µA with pd asserted. On the schematic at tt, about 0.55 µA of its 0.86 µA is the start-up pull-up feeding the clamped vsu and about 0.30 µA the supply detector of the start window. The drawn core's area is given under the electrical characteristics.
+The own current, the LNA excluded, is 298.6 µA at tt on the extracted core (current row, ramp testbench, averaged over the last 20 µs of a 400 µs transient). With pd asserted from power-up, the pdcurrent testbench averages the own and the LNA current over 200 to 300 µs of a transient at each corner. Both are reported in the pd_current and pd_lna_current rows above. The clamps hold vp to vdd and vn, vsu, ird, ifb, vbias and vcas to vss, so the LNA carries under 1 nA. kembias itself draws 0.52 to 1.55 µA with pd asserted. On the schematic at tt, about 0.55 µA of its 0.86 µA is the start-up pull-up feeding the clamped vsu and about 0.30 µA the supply detector of the start window. The drawn core's area is given under the electrical characteristics.
 
 Noise path
 ----------
 
-At 100 kHz the choke is a short, so the LNA gate sees the cold end's noise directly. The model splits the bias chain's density there, 13.8 to 15.2 nV/√Hz over the corners, into named sources (model testbench of ``signoff run signoff/kembias.toml``, table above). The vcas generator's diode gives 35 to 43 % of the power, and 97 to 99 % of that takes one path: the diode also biases the level-shift sinks, and the output follower turns the output sink's current noise into gate voltage. The sinks themselves give 14 to 18 %, Rg 10 to 20 %, the output follower 12 to 14 %, the mirror 6 to 7 %, the replica loop 3 to 11 % and the reference 3 to 4 %. The replica's own flicker noise, which alone would exceed the drain-noise limit, and the reference's are filtered by Rg·Cg and Rf·Cf, whose corners lie between 4 and 7 kHz, so what remains at the gate is the output stage's own noise.
+At 100 kHz the choke is a short, so the LNA gate sees the cold end's noise directly. The model splits the bias chain's density there, 11.9 to 13.3 nV/√Hz over the corners, into named sources (model testbench of ``signoff run signoff/kembias.toml``, table above). The vcas generator's diode gives 35 to 45 % of the power, and 97 to 99 % of that takes one path: the diode also biases the level-shift sinks, and the output follower turns the output sink's current noise into gate voltage. The sinks themselves give 14 to 19 %, Rg 13 to 26 %, the output follower 9 to 12 %, the mirror 5 to 6 %, the replica loop 4 to 13 % and the reference under 1 %. The replica's own flicker noise, which alone would exceed the drain-noise limit, and the reference's are filtered by Rg·Cg and Rf·Cf, whose corners lie between 4 and 7 kHz, so what remains at the gate is the output stage's own noise.
 
-Headroom at 1.8 V sets that output stage. At 1.62 V the replica node must stay 0.3 V under vdd for the cascoded PMOS output, so the followers are native devices whose VGS stacks on the replica's, the filters are passive, and the shunt devices need level shifts pulled by long-channel sinks from the vcas diode. Those sinks and the diode are the largest sources. An RC on the sinks' gate line would remove most of both shares, and is the repair if a noise row ever needs it. The drain-noise row, integrated from 10 kHz to 1 MHz, is at most 0.020 % against 0.05 % (extracted core).
+Headroom at 1.8 V sets that output stage. At 1.62 V the replica node must stay 0.3 V under vdd for the cascoded PMOS output, so the followers are native devices whose VGS stacks on the replica's, the filters are passive, and the shunt devices need level shifts pulled by long-channel sinks from the vcas diode. Those sinks and the diode are the largest sources. An RC on the sinks' gate line would remove most of both shares, and is the repair if a noise row ever needs it. The drain-noise row, integrated from 10 kHz to 1 MHz, is at most 0.018 % against 0.05 % (extracted core).
 
-At 2.4 GHz the choke is about 330 Ω and Cdec shorts its cold end (0.43 Ω at 155 pF), so the chain's noise current into the gate is the cold end's noise voltage divided by the choke, and Cdec sets that voltage. The model's budget (table above) gives 4.8e-6 dB through the gate at the design's Cdec and 4.3e-4 dB at 10 pF at tt, both far under the 0.15 dB limit. The choke's own loss dominates the added noise figure (nf_choke, 0.076 to 0.090 dB at Q 15, extracted core), and the LNA's noise figure with a noiseless bias moves from about 2.7 dB at Q 5 to 2.3 dB at Q 30. The noise_rf testbench's 1.7e-5 to 2.0e-5 dB on the extracted core also counts the path through vcas and M2's gate. The model gives 3.2e-6 to 7.8e-6 dB through the gate and 1.6e-5 to 1.8e-5 dB on every path (nf_added_db and nf_added_output_db), so the path through vcas carries 55 to 80 % of the little that the chain adds.
+At 2.4 GHz the choke is about 330 Ω and Cdec shorts its cold end (0.43 Ω at 155 pF), so the chain's noise current into the gate is the cold end's noise voltage divided by the choke, and Cdec sets that voltage. The model's budget (table above) gives 6.0e-6 dB through the gate at the design's Cdec and 5.1e-4 dB at 10 pF at tt, both far under the 0.15 dB limit. The choke's own loss dominates the added noise figure (nf_choke, 0.076 to 0.090 dB at Q 15, extracted core), and the LNA's noise figure with a noiseless bias moves from about 2.7 dB at Q 5 to 2.3 dB at Q 30. The noise_rf testbench's 1.6e-5 to 1.9e-5 dB on the extracted core also counts the path through vcas and M2's gate. The model gives 4.2e-6 to 9.2e-6 dB through the gate and 1.4e-5 to 1.8e-5 dB on every path (nf_added_db and nf_added_output_db), so the path through vcas carries 43 to 72 % of the little that the chain adds.
 
 Note that the kit's poly resistors carry no flicker noise, so the noise rows and the model leave out any 1/f noise of Rg, Rf, Rvc and the level-shift resistors.
 
 gm over corners and mismatch
 ----------------------------
 
-The model's breakdown (table above, model testbench) moves one factor at a time from tt on the extracted chain. The resistors and capacitors dominate, −11.0 % at the high corners and +15.3 % at the low ones, because gm follows Rref to about the power −0.9. The MOS models, the temperature and the supply each move gm by 0.2 to 3.3 %, and at the ff corners the MOS models pull it down by 3.3 % against the resistors. The interaction of the four is under 2 %. gm against temperature at tt, ss and ff with typical passives is in doc/figures.rst, and stays within 3 % of its 27 C value from 0 to 85 C.
+The model's breakdown (table above, model testbench) moves one factor at a time from tt on the extracted chain. The resistors and capacitors dominate, −11.1 % at the high corners and +15.4 % at the low ones, because gm follows Rref to about the power −0.9. The MOS models, the temperature and the supply each move gm by 0.2 to 2.8 %, and at the ff corners the MOS models pull it down by 2.8 % against the resistors. The interaction of the four is under 2 %. gm against temperature at tt, ss and ff with typical passives is in doc/figures.rst, and stays within 3 % of its 27 C value from 0 to 85 C.
 
-Over mismatch the replica against M1 is more than half of the variance at every corner, and the pair strings, the reference PMOS and the followers share most of the rest. The model's σ(gm) is 3.7 % at tt, 4.3 % at slow, 2.6 % at fast, 3.3 % at cold_fast and 3.6 % at hot_slow. The 30 fixed-seed samples of ``signoff run signoff/kembias.toml`` give 3.7, 4.1 and 2.5 % at tt, slow and fast. An estimate of σ from 30 samples has a standard error of about 13 % of itself, so the two agree within that. The largest of 30 draws lies about 2.04σ above the mean with a spread of about 0.5σ, and the model's expected largest at cold_fast is 30.15 mS with a spread of 0.48 mS, against the fixed-seed run's 30.90 mS and the limit of 30.625 mS (doc/gm_population.png).
+Over mismatch the replica against M1 is 74 to 77 % of the variance at every corner, and M1 and M2 about 8 %. The pair strings, the reference PMOS and the followers, which have four times the gate area of the previous circuit at the same currents, give 4 to 7 % each. The model's σ(gm) is 3.2 % at tt, 3.5 % at slow, 2.1 % at fast, 2.8 % at cold_fast and 3.0 % at hot_slow. The 30 fixed-seed samples of ``signoff run signoff/kembias.toml`` give 3.4, 3.8 and 2.3 % at tt, slow and fast. An estimate of σ from 30 samples has a standard error of about 13 % of itself, so the two agree within that. The largest of 30 draws lies about 2.04σ above the mean with a spread of about 0.5σ, and the model's expected largest at cold_fast is 29.89 mS with a spread of 0.39 mS, against the fixed-seed run's 29.97 mS and the limit of 30.625 mS (doc/gm_population.png). Over 200 samples under another seed (``make yield``, extracted core, outside CI) σ(gm) is 2.70 % at cold_fast and 2.98 % at hot_slow, and no sample leaves the window (largest 30.38 mS, least 20.16 mS).
 
 .. image:: gm_population.png
 
@@ -126,7 +126,7 @@ M1's gm scales with its finger count at a fixed current density, because the rep
 Linearity
 ---------
 
-The third-order intercept of the LNA fixture at 2.4 GHz, from two-tone transients at 2 and 10 MHz spacing at tt on the schematic, is −9.06 dBm at 2 MHz and −9.04 dBm at 10 MHz, the same within 0.01 dB with kembias feeding the gate and with a passive feed of 5 kΩ into the same Cdec (doc/linearity.rst). At these input levels the bias feed's impedance at the tone spacing has no measurable effect on this LNA's intercept, so the runs give no evidence that the low-impedance buffer improves its linearity.
+The third-order intercept of the LNA fixture at 2.4 GHz, from two-tone transients at 2 and 10 MHz spacing at tt on the schematic of the previous circuit (not run again on this one), is −9.06 dBm at 2 MHz and −9.04 dBm at 10 MHz, the same within 0.01 dB with kembias feeding the gate and with a passive feed of 5 kΩ into the same Cdec (doc/linearity.rst). At these input levels the bias feed's impedance at the tone spacing has no measurable effect on this LNA's intercept, so the runs give no evidence that the low-impedance buffer improves its linearity.
 
 Curves
 ------
@@ -178,14 +178,11 @@ Unmet rows and caveats
    * - Row
      - Best figure
      - Reason
-   * - gm_mismatch_crossings
-     - 30.90 mS at cold_fast sample 28 against at most 30.625 mS (extracted core, 30 samples); least 20.40 mS at hot_slow
-     - out of reach within the 300 µA own current. The model expects the largest of 30 at 30.15 mS with a spread of 0.48 mS, and holding it two spreads under the limit needs σ(gm) near 2.8 %, which needs the replica at about ten fingers (design notes, gm over mismatch)
    * - gm_sigma (the project's own)
-     - 0.037 at tt, 0.041 at slow, 0.025 at fast against at most 0.03 (extracted core, 30 samples)
-     - out of reach on the same analysis
+     - 0.034 at tt, 0.038 at slow, 0.023 at fast against at most 0.03 (extracted core, 30 samples)
+     - the model gives 3.2, 3.5 and 2.1 %, and the replica against M1 alone 2.8, 3.1 and 1.8 %. The other groups already have four times their gate area at the same currents, and the replica's share needs its area, which is current beyond the 300 µA limit (design notes, gm over mismatch)
    * - gm_stretch (stretch)
-     - 21.57 mS at hot_slow and 28.22 mS at cold_fast against 21.675 to 28.175 mS
+     - 21.53 mS at hot_slow and 28.29 mS at cold_fast against 21.675 to 28.175 mS
      - stretch rows gate nothing. The passives' corners alone take gm 11 to 15 % from typical
 
 Caveats:
@@ -193,5 +190,5 @@ Caveats:
 - 30 samples reach about 2σ, so a row met by 30 samples is not met at 3σ. The model's 3σ range is given for every corner.
 - kembias_mirror and kembias_pd are simulated as schematics in every run, and the device margins (sat_margin, injector) on the schematic, because an extraction renames every device. The model's mismatch sensitivities come from the schematic for the same reason, and the rest of the model from the extracted chain.
 - The kit's poly resistors have no flicker noise model.
-- The model's noise agrees with the chain's .noise within 0.12 % (model testbench) because its densities and transfers are taken from runs of the same extracted chain. The comparison shows that no source is left out and that each device alone makes the noise it makes in the chain, not that an independent calculation agrees.
-- The linearity runs simulate the schematic at tt only.
+- The model's noise agrees with the chain's .noise within 0.15 % (model testbench) because its densities and transfers are taken from runs of the same extracted chain. The comparison shows that no source is left out and that each device alone makes the noise it makes in the chain, not that an independent calculation agrees.
+- The linearity runs simulate the schematic at tt only, and were made on the previous circuit. The crossings of doc/crossings.rst were also run on the previous circuit.

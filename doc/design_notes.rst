@@ -21,16 +21,16 @@ The values below are from ``signoff sim signoff/kembias.toml op --corner tt`` an
      - 24.6 mS needs about 42 µA a finger (1.67 mA) at 0.24 V of drain voltage, which puts M1 near 0.78 V
    * - ird
      - about 0.95 V
-     - 0.961 V
-     - the composite native follower needs about 0.18 V of VGS
+     - 0.923 V
+     - the composite native follower needs about 0.14 V of VGS at four times its fingers
    * - Reference branch, Iref·Rref
      - 5 to 10 µA, about 63 mV
      - 6.9 µA, 75 mV
-     - strings of 14 fingers at 3.4 µA sit at M1's inversion level, about 1.4 µA a square
+     - strings of 28 fingers at 1.7 µA sit at M1's inversion level, about 1.4 µA a square
    * - Replica current
      - about 160 µA
      - 169 µA
-     - four fingers at M1's 42 µA a finger, from 50 output units
+     - four fingers at M1's 42 µA a finger, from 100 output fingers
    * - Follower currents
      - 10 and 60 µA
      - 14 and 83 µA
@@ -41,10 +41,10 @@ The values below are from ``signoff sim signoff/kembias.toml op --corner tt`` an
      - the impedance at and above 10 MHz at the slow corners (see below)
    * - Own current
      - about 257 µA
-     - 298 µA
+     - 298.6 µA
      - the replica 169 and the followers about 97, the rest in the reference, its cascode bias, vcas, start-up and power-down
 
-Mismatch is not inside the architecture's 3σ budget (section Budgets). The estimate from each device's gm sensitivity and its kit mismatch is σ(gm) = 4.0 % at tt against 3.0 %, and the section on gm over mismatch below gives the attempts made.
+Mismatch is not inside the architecture's 3σ budget (section Budgets) at every corner. The section on gm over mismatch below gives the model's σ(gm) and the attempts made.
 
 Output follower had no loop gain
 ----------------------------------------
@@ -100,7 +100,7 @@ The locked rows hold every one of 30 fixed-seed samples within 19.125 to 30.625 
 
 The model (model/kembias.py, the model testbench) breaks each corner's nominal gm into the resistors and capacitors, the MOS models, the temperature and the supply, each moved alone from the typical corner on the extracted chain, and an interaction term that closes the product. Before the fourth attempt below, cold_fast sat at 29.33 mS, 1.194 times the typical, and the breakdown was +15.5 % from the passives, +0.5 % from the MOS models at 27 C, +0.4 % from 0 C at tt, +0.8 % from 1.98 V and +1.6 % of interaction, most of it ff and 0 C together. gm follows Rref to about the power −0.9, so the resistor explains +15.5 %, and the other 3.4 % came from the MOS corner, the temperature and the supply. The earlier reading, that the whole nominal followed 1/R, was wrong.
 
-The model also expands gm to second order in every matched device's threshold offset and in each matched resistor's body and head, with the step response of each from the schematic chain and the kit's own mismatch figure for the device's size, and draws 120,000 samples a corner. The replica (xrep) against M1 carries 51 to 57 % of the variance at every corner, the pair strings 12 to 17 %, the reference PMOS 10 to 14 %, the followers and shunt devices 12 to 15 %, and M1 and M2 themselves 5 to 6 %. The estimate of σ from 30 samples has a standard error of about 13 % of itself, and the largest of 30 draws lies 2.04σ above the mean with a spread of 0.50σ. The model's σ and the 30-sample rows can therefore differ by a quarter before they disagree, and one 30-sample run places its largest sample anywhere within about ±0.5 mS of the model's expected largest.
+The model also expands gm to second order in every matched device's threshold offset and in each matched resistor's body and head, with the step response of each from the schematic chain and the kit's own mismatch figure for the device's size, and draws 120,000 samples a corner. Before the fifth attempt, the replica (xrep) against M1 carried 51 to 57 % of the variance at every corner, the pair strings 12 to 17 %, the reference PMOS 10 to 14 %, the followers and shunt devices 12 to 15 %, and M1 and M2 themselves 5 to 6 %. The estimate of σ from 30 samples has a standard error of about 13 % of itself, and the largest of 30 draws lies 2.04σ above the mean with a spread of 0.50σ. The model's σ and the 30-sample rows can therefore differ by a quarter before they disagree, and one 30-sample run places its largest sample anywhere within about ±0.5 mS of the model's expected largest.
 
 .. list-table::
    :header-rows: 1
@@ -115,11 +115,20 @@ The model also expands gm to second order in every matched device's threshold of
      - 3.42 % at tt, and the largest cold_fast sample still at 31.33 mS
    * - 4. The 3.4 % of the cold_fast nominal that does not come from the resistor: the replica cascode from four to eight fingers, Rvc from 256 to 170 µm, the replica's output units from 48 to 50, and Rref from 95.6 to 95.2 µm to restore the typical gm
      - cold_fast 28.22 mS against 24.59 mS at tt on the extracted core (1.148 times the typical), own current 297.7 µA. The largest cold_fast sample is 30.90 mS (30.55 mS on the schematic, which meets the row), and the least hot_slow sample 20.40 mS. Missed by 0.28 mS.
+   * - 5. Gate area where it costs no current: the pair as four and sixteen strings of 28 fingers, the PMOS mirror and output fingers at 16 µm by 8 µm with twice the count, and both followers at four times their fingers, each at its own current and current density. Rref from 95.2 to 95.1 µm holds the typical gm
+     - own current 298.6 µA and gm 24.59 mS at tt, cold_fast 28.29 mS (1.150 times the typical) on the extracted core. The fixed-seed samples span 26.73 to 29.97 mS at cold_fast and 20.21 to 22.92 mS at hot_slow, so gm_mismatch_crossings is met. σ(gm) over 200 samples under seed 11 (``make yield``) is 2.70 % at cold_fast against 3.09 % before. The model's σ(gm) at cold_fast is 2.77 % against 3.35 %, and it expects the largest of 30 samples at 29.89 mS with a spread of 0.39 mS.
 
 The fourth attempt measured the share of ff at 0 C with the op testbench on the schematic. The reference current times Rref, with M1's own gm/ID, moved gm by −1.2 % at ff and 0 C, and the rest came from M1's current against the replica's, which was 10.30 times at tt and 10.62 at ff and 0 C instead of 10. M2's VDS is near vdd and the replica cascode's about 0.65 V, so M2's DIBL put M1's drain 29 mV above the replica's drain at tt, 35 mV at ff and 0 C, and 63 mV at the fast corner. A replica cascode at half of M2's current density takes a lower VGS and lifts the replica's drain by about as much, and the ratio now stays within 9.88 to 9.96 over the five corners. The ff models also give M1 a gm/ID that rises with VDS (about 0.2 % for each 10 mV at cold_fast, almost none at tt), so a shorter Rvc lowers vcas by 0.14 V and M1's drain from 0.36 to 0.24 V at tt. M1 keeps 88 mV of saturation margin at the slow corner. The lower drain voltage costs about 3 % of gm at tt, which two more replica units and a 0.4 % shorter Rref give back for 8 µA of own current.
 
-After the attempt, the model's breakdown of cold_fast is +15.3 % from the passives, −3.3 % from the MOS models at 27 C, +0.2 % from 0 C, +0.9 % from 1.98 V and +1.8 % of interaction, and ff at 0 C together is −1.7 %. The model's σ(gm) at cold_fast is 3.35 %, against 3.25 % from the 30 samples, and its expected largest of 30 samples is 30.15 mS with a spread of 0.48 mS. The fixed-seed run's largest, sample 28 at 30.90 mS, lies 9.5 % above the nominal and 1.6 spreads above that expectation. The draws move between devices with every netlist change, so another netlist would place it elsewhere within that spread. To keep the expected largest two spreads under 30.625 mS, σ(gm) must fall to about 2.8 % at cold_fast. The replica alone gives 2.4 % of the 3.35 %, and cutting it to the 1.5 % that this leaves needs about 2.4 times its area, ten fingers and about 250 µA more, beyond the own-current limit. The supply term left (+0.9 %) comes from side b of the pair, whose drains sit on vp, and from M1's drain, which follows vdd through M2's DIBL while the replica's does not. Removing either needs a new device in the reference or the replica branch. gm_mismatch_crossings therefore stays in signoff/pending as out of reach with its best figure, and so does the project's gm_sigma row, whose 3 % budget the replica alone nearly uses at the slow corner (model σ 4.3 % there).
+After the fourth attempt, the model's breakdown of cold_fast was +15.3 % from the passives, −3.3 % from the MOS models at 27 C, +0.2 % from 0 C, +0.9 % from 1.98 V and +1.8 % of interaction. Its σ(gm) at cold_fast was 3.35 %, and its expected largest of 30 samples 30.15 mS with a spread of 0.48 mS, against the fixed-seed run's 30.90 mS. The analysis then held the row out of reach, because it counted only the replica, which gives 2.4 % of the 3.35 %. It left out that the model's own variance table put 42 % of σ(gm)² at cold_fast in three groups that can grow in gate area at the same current and current density: the pair strings (15 %), the reference PMOS with its cascodes (12 %) and the followers with their shunt devices (15 %). Four times their area halves their σ.
 
+The budget of the fifth attempt is written as follows. The largest of 30 samples lies at the nominal times (1 + 2.04σ) with a spread of 0.51σ, and holding it two spreads under 30.625 mS at a nominal of 28.22 mS needs σ(gm) at or under about 2.78 % at cold_fast. Every 0.1 mS added at tt adds about 0.125 mS at cold_fast, so Rref is set only to hold the typical gm at 24.59 mS. The groups were sized from the model's shares, and each keeps its own current and density: the pair's strings are twice as long and twice as many, the PMOS fingers twice as long with twice the count (the output array keeps the reference's finger), and the followers have four times their fingers at L = 0.9 µm, the longest that the native device's models allow, both followers by the same factor. The cascode bias and start-up sense strings stay at 14 fingers, so that xpc keeps its current and the mirrors their margin.
+
+Three changes were tried on the way and not kept. Sixteen times the pair's area (eight and 32 strings of 56 fingers) gave σ(gm) of 2.54 and 2.87 % over 200 samples at cold_fast under seeds 11 and 12 on the schematic, against 2.88 and 3.01 % at four times, but its 2,240 fingers made an AC sweep of the extracted chain take about 57 s (three corners at once) against about 1 s before, so the model testbench would have run for about an hour a corner. A native cascode on side b of the pair had no room at 1.62 V (see Side b cascode without room). A replica cascode of ten or twelve fingers lowered the cold_fast ratio but needed more own current than the limit leaves (see Larger followers and the replica's drain).
+
+After the fifth attempt the replica against M1 carries 74 to 77 % of the variance at every corner, M1 and M2 about 8 %, and the pair strings, the reference PMOS and the followers 4 to 7 % each (model testbench, ``signoff run signoff/kembias.toml``). The model's σ(gm) is 3.17 % at tt, 3.54 % at slow, 2.11 % at fast, 2.77 % at cold_fast and 3.04 % at hot_slow. At cold_fast it meets the 2.78 % of the budget, but the nominal rose from 28.22 to 28.29 mS (1.150 times the typical, partly through the larger followers), so the expected largest of 30 samples, 29.89 mS, is 1.9 spreads under 30.625 mS rather than two. The fixed-seed run meets gm_mismatch_crossings with 29.97 mS at cold_fast and 20.21 mS at hot_slow. ``make yield`` under seed 11 gives, on the extracted core, a mean of 28.25 mS, σ 2.70 %, a least sample of 26.61 and a largest of 30.38 mS at cold_fast, and a mean of 21.49 mS, σ 2.98 %, a least of 20.16 and a largest of 23.24 mS at hot_slow, with none of the 400 samples outside 19.125 to 30.625 mS. On the circuit of the fourth attempt the same command gave σ 3.09 % and one of 200 samples above the window at cold_fast.
+
+The project's gm_sigma row (σ over mean at most 0.03 over 30 samples) is still missed at tt (0.034) and slow (0.038), and met at fast (0.023). The model gives 3.2 and 3.5 % there, and the replica against M1 alone gives about 2.8 and 3.1 %, so the row needs the replica's area, which is current, and it stays in signoff/pending with these figures.
 Start window against the larger mirror gates
 --------------------------------------------
 
@@ -199,7 +208,7 @@ Drawn core
 
 kembias_core is drawn by layout/kembias_core.tcl, which calls the kit's Magic device generators and places and wires the cells they make. ``make layout`` writes build/layout/kembias_core.mag and kembias_core.gds, and ``make picture`` renders doc/kembias_core_layout.png from that GDS. The picture shows drawn geometry only. Every count, unit size and MIM column is set in the tables at the top of the script, and the length of xrref, the width of xsinj and the finger count of xrc are one entry each there. Rref can grow by about 3 µm before its block meets the pair, and the device row has at least 5 µm to spare for a wider xsinj or more xrc fingers.
 
-The core is 464.9 µm wide and 520.6 µm high, 0.242 mm² (the figure kembias_core.area_um2 of ``signoff run signoff/kembias_core.toml``), against 0.475 mm² for the previous drawing. The MIM capacitors fill the upper 336 µm as one array. The devices stand below it in blocks, each wired inside by its own rails and straps, and a channel of metal2 tracks between the blocks and the array joins them.
+The core is 464.9 µm wide and 520.6 µm high, 0.242 mm² (the figure kembias_core.area_um2 of ``signoff run signoff/kembias_core.toml``), against 0.475 mm² for the previous drawing. The MIM capacitors fill the upper 336 µm as one array. The devices stand below it in blocks, each wired inside by its own rails and straps, and a channel of metal2 tracks between the blocks and the array joins them. The script is about 1,000 lines, against a plan of under 600. Most of it is the blocks' own rails and dummies, the MIM plate bars and the channel table, and it is not yet shortened.
 
 .. list-table::
    :header-rows: 1
@@ -274,7 +283,7 @@ Two halves of 50 fingers are 25 units each, an odd count, and only one group can
 Extraction against the schematic
 --------------------------------
 
-LVS merges series segments by length, but the res_high_po model gives every segment its own head resistance and 0.247 µm of extra length. A resistor drawn in n segments therefore simulates n − 1 heads above its single schematic device. Rref is drawn whole for this reason. The extracted xrlsr is about 2.4 % above its schematic value while xrls, in one segment, is exact. With the core extracted, gm at tt is 24.58 mS against 24.61 mS on the schematic (``signoff run signoff/kembias_core.toml`` and ``signoff sim signoff/kembias_core.toml op --corner tt --schematic``).
+LVS merges series segments by length, but the res_high_po model gives every segment its own head resistance and 0.247 µm of extra length. A resistor drawn in n segments therefore simulates n − 1 heads above its single schematic device. Rref is drawn whole for this reason. The extracted xrlsr is about 2.4 % above its schematic value while xrls, in one segment, is exact. With the core extracted, gm at tt is 24.59 mS against 24.62 mS on the schematic (``signoff run signoff/kembias_core.toml`` and ``signoff sim signoff/kembias.toml op --corner tt --schematic``).
 
 The output follower's X node (ifb), its level-shift node sl and the shunt gate sg are one node at the follower's crossover, through Cls, so their capacitances to other nets add. The table gives the wiring capacitance of the followers' nodes and of the two filtered gates, the sum of the Cw elements on each net in the netlist that ``signoff extract signoff/kembias_core.toml kembias_core`` writes. The previous drawing is the 0.475 mm² core of the previous circuit, whose followers had a quarter of the fingers.
 
@@ -342,9 +351,9 @@ These figures come from the extracted core in the project's testbenches:
      - 88.7°
      - the same run
 
-The previous figures are the README's results table, which holds the previous circuit as well as the previous drawing, so the differences are not the drawing's alone. ``signoff run signoff/kembias_core.toml -j 2`` passes on this drawing: zero DRC errors in KLayout and Magic, an LVS match, gm on the extraction at every corner (24.58, 21.74, 27.09, 28.27 and 21.53 mS at tt, slow, fast, cold_fast and hot_slow) and the planted layout fault failing LVS. ``signoff run signoff/kembias.toml`` has not been run on this drawing, nor ``signoff run signoff/kembias_headroom.toml``, so the README's results table and the datasheet still describe the previous drawing and circuit, and the ripple, noise, start-up and mismatch rows are not checked on this core.
+The previous figures are from the README's results table of the previous circuit and drawing, so the differences are not the drawing's alone. The figures of this drawing come from ``signoff sim`` runs of the compact core while it was drawn, and the final ``signoff run signoff/kembias.toml`` gives the same values (81.4 Ω, 82.8 Ω, 70.1° and 88.7°). ``signoff run signoff/kembias_core.toml`` passes on this drawing: zero DRC errors in KLayout and Magic, an LVS match, gm on the extraction at every corner (24.59, 21.72, 27.10, 28.29 and 21.53 mS at tt, slow, fast, cold_fast and hot_slow) and the planted layout fault failing LVS.
 
-Run times on this machine, shared with other work: ``make layout`` about 5 s, ``signoff extract signoff/kembias_core.toml kembias_core`` about 25 s, and ``signoff run signoff/kembias_core.toml -j 2`` about 5 minutes (DRC in KLayout and Magic 151 s, LVS 57 s, the op testbench at five corners 238 s and the planted fault 44 s).
+Run times on this machine, shared with other work: ``make layout`` about 5 s, ``signoff extract signoff/kembias_core.toml kembias_core`` about 25 s, ``signoff run signoff/kembias_core.toml -j 2`` about 5 minutes (DRC in KLayout and Magic 151 s, LVS 57 s, the op testbench at five corners 238 s and the planted fault 44 s), and ``bash .ci/run`` on a fresh clone about 26 minutes on eight cores, most of it ``signoff run signoff/kembias.toml``, whose model testbench took about 7 minutes a corner on the extracted chain there.
 
 Traps met in the compact drawing
 --------------------------------
@@ -395,7 +404,7 @@ Each planted fault is a patch in tests/faults/ that ``signoff run`` applies to a
      - lvs of signoff/kembias_core.toml
    * - rg_bypass_on.patch
      - the PMOS half of the bypass across Rg takes window instead of windowbar, so it turns on when the start window closes and shorts Rg for good
-     - the model's gate noise density at 100 kHz from 14.2 to 55.2 nV/√Hz at tt (+289 %), the replica loop then giving 89 % of it
-     - drain_noise row, 0.052 % at tt, 0.056 % at slow and 0.053 % at cold_fast against 0.05 %
+     - the gate noise density at 100 kHz from 12.3 to 52.9 nV/√Hz at tt, about four times
+     - drain_noise row, 0.052 % at slow and 0.051 % at cold_fast against 0.05 %
 
-The figures of the last row come from ``signoff sim signoff/kembias.toml noise_lf`` and ``model`` with the patch applied, on the extracted core. At fast (0.040 %) and hot_slow (0.049 %) the row still holds.
+The figures of the last row come from the fault run of ``signoff run signoff/kembias.toml`` (noise_lf testbench, extracted core with the patch applied) and, without the patch, from its model testbench. At tt (0.049 %), fast (0.037 %) and hot_slow (0.046 %) the row still holds. The larger followers made the chain quieter, so the fault now fails its row by only 5 % at the slow corner. The density that it moves fourfold is the better target for a row of its own, which is not yet written.

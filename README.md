@@ -34,41 +34,45 @@ The bias is active and low-impedance. A replica of the LNA device, four of its o
 
 ## Results
 
-kembias_core is drawn (layout/kembias_core.tcl), and every figure of the specification's rows below comes from `signoff run signoff/kembias.toml`, which simulates the core's extraction with kembias_mirror and kembias_pd on their schematics. The model row alone comes from the model (model/kembias.py), compared with the chain's .noise on the same extraction. The drawn core itself is judged by `signoff run signoff/kembias_core.toml`: zero DRC errors in KLayout and Magic, an LVS match, and gm on its extraction at every corner (24.59, 21.70, 26.95, 28.22 and 21.57 mS). The device margins come from `signoff run signoff/kembias_headroom.toml` on the schematic, because an extracted netlist renames every device. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, resistors and capacitors high), fast (ff, 1.98 V, 85 C, both low), cold_fast (ff, 1.98 V, 0 C, both low) and hot_slow (ss, 1.62 V, 85 C, both high). The datasheet, doc/datasheet.rst, gives every row with its minimum, typical and maximum, the model's figures, the curves and the caveats.
+kembias_core is drawn (layout/kembias_core.tcl, 465 µm by 521 µm, 0.242 mm²), and every figure of the specification's rows below comes from `signoff run signoff/kembias.toml`, which simulates the core's extraction with kembias_mirror and kembias_pd on their schematics. The model row alone comes from the model (model/kembias.py), compared with the chain's .noise on the same extraction. The drawn core itself is judged by `signoff run signoff/kembias_core.toml`: zero DRC errors in KLayout and Magic, an LVS match, and gm on its extraction at every corner (24.59, 21.72, 27.10, 28.29 and 21.53 mS). The device margins come from `signoff run signoff/kembias_headroom.toml` on the schematic, because an extracted netlist renames every device. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, resistors and capacitors high), fast (ff, 1.98 V, 85 C, both low), cold_fast (ff, 1.98 V, 0 C, both low) and hot_slow (ss, 1.62 V, 85 C, both high). The datasheet, doc/datasheet.rst, gives every row with its minimum, typical and maximum, the model's figures, the curves and the caveats.
 
 | Row | Limit | tt | slow | fast | cold_fast | hot_slow | Status |
 |---|---|---|---|---|---|---|---|
 | gm_typical (mS) | 24.5 to 25.5 | 24.59 | | | | | met |
-| gm (mS) | 19.125 to 30.625 | 24.59 | 21.70 | 26.95 | 28.22 | 21.57 | met |
-| gm_mismatch, 30 samples (mS) | 19.125 to 30.625 | 23.26 to 27.26 | 20.20 to 24.30 | 25.91 to 28.86 | | | met |
-| gm_mismatch_crossings, 30 samples (mS) | 19.125 to 30.625 | | | | 26.84 to 30.90 | 20.40 to 23.79 | missed at cold_fast, out of reach |
-| gm_stretch (mS) | 21.675 to 28.175 | 24.59 | 21.70 | 26.95 | 28.22 | 21.57 | stretch, missed at cold_fast and hot_slow |
-| nf_added (dB) | at most 0.15 | 1.7e-5 | 1.7e-5 | 2.0e-5 | 1.8e-5 | 1.8e-5 | met, and the 0.08 dB stretch |
+| gm (mS) | 19.125 to 30.625 | 24.59 | 21.72 | 27.10 | 28.29 | 21.53 | met |
+| gm_mismatch, 30 samples (mS) | 19.125 to 30.625 | 23.02 to 26.27 | 20.12 to 23.34 | 25.95 to 28.31 | | | met |
+| gm_mismatch_crossings, 30 samples (mS) | 19.125 to 30.625 | | | | 26.73 to 29.97 | 20.21 to 22.92 | met |
+| gm_stretch (mS) | 21.675 to 28.175 | 24.59 | 21.72 | 27.10 | 28.29 | 21.53 | stretch, missed at cold_fast and hot_slow |
+| nf_added (dB) | at most 0.15 | 1.6e-5 | 1.6e-5 | 1.9e-5 | 1.7e-5 | 1.6e-5 | met, and the 0.08 dB stretch |
 | nf_choke (dB) | reported | 0.083 | 0.077 | 0.086 | 0.090 | 0.076 | reported |
-| drain_noise (%) | at most 0.05 | 0.018 | 0.019 | 0.015 | 0.019 | 0.017 | met |
-| z_back (ohm) | at most 100 | 74.6 | 80.3 | 66.8 | 67.2 | 80.5 | met |
-| ripple (%) | under 0.1 | 0.0008 | 0.019 | 0.030 | 0.027 | 0.019 | met |
-| settle_ramp (µs) | at most 200 | 32.3 | 52.6 | 24.3 | 24.8 | 42.6 | met |
-| settle_pd (µs) | at most 200 | 24.5 | 44.9 | 16.7 | 17.0 | 35.0 | met |
-| current (µA) | at most 300 at tt | 297.7 | | | | | met |
-| startup, gm after 1 ms ramp (mS) | 19.125 to 30.625 | 24.59 | 21.70 | 26.95 | 28.22 | 21.57 | met |
-| stability_fvf (deg) | at least 45 | 78.7 | 81.2 | 76.5 | 76.3 | 79.6 | met |
-| stability_replica (deg) | at least 45 | 89.2 | 89.3 | 89.8 | 89.5 | 89.3 | met |
-| model, gate noise at 100 kHz against the chain (%) | at most 10 | 0.084 | 0.063 | 0.12 | 0.11 | 0.065 | met (model) |
+| drain_noise (%) | at most 0.05 | 0.016 | 0.017 | 0.014 | 0.018 | 0.015 | met |
+| z_back (ohm) | at most 100 | 75.2 | 82.0 | 66.4 | 67.8 | 81.4 | met |
+| ripple (%) | under 0.1 | 0.031 | 0.023 | 0.052 | 0.056 | 0.015 | met |
+| settle_ramp (µs) | at most 200 | 54.3 | 85.1 | 43.4 | 42.6 | 70.6 | met |
+| settle_pd (µs) | at most 200 | 46.4 | 77.2 | 35.8 | 34.7 | 62.8 | met |
+| current (µA) | at most 300 at tt | 298.6 | | | | | met |
+| startup, gm after 1 ms ramp (mS) | 19.125 to 30.625 | 24.59 | 21.72 | 27.09 | 28.29 | 21.47 | met |
+| stability_fvf (deg) | at least 45 | 72.1 | 73.9 | 71.2 | 70.1 | 73.0 | met |
+| stability_replica (deg) | at least 45 | 88.5 | 88.5 | 89.3 | 88.7 | 88.6 | met |
+| model, gate noise at 100 kHz against the chain (%) | at most 10 | 0.11 | 0.078 | 0.15 | 0.14 | 0.086 | met (model) |
 
 The project's own rows:
 
 | Row | Limit | tt | slow | fast | cold_fast | hot_slow | Status |
 |---|---|---|---|---|---|---|---|
-| gm_sigma, σ/mean over 30 samples | at most 0.03 | 0.037 | 0.041 | 0.025 | | | missed at tt and slow, out of reach |
-| z_back_peak, 1 to 100 MHz (ohm) | at most 100 | 76.4 | 86.1 | 67.1 | 67.5 | 85.0 | stretch, met |
-| stability_fvf_release, a quarter of the follower current (deg) | at least 45 | 86.8 | 89.2 | 76.0 | 77.8 | 87.6 | met |
-| pd_current, own current with pd asserted (nA) | reported | 855 | 519 | 1587 | 1319 | 556 | reported |
+| gm_sigma, σ/mean over 30 samples | at most 0.03 | 0.034 | 0.038 | 0.023 | | | missed at tt and slow |
+| z_back_peak, 1 to 100 MHz (ohm) | at most 100 | 75.4 | 84.2 | 66.4 | 67.9 | 82.8 | stretch, met |
+| stability_fvf_release, a quarter of the follower current (deg) | at least 45 | 73.1 | 79.7 | 62.8 | 65.0 | 73.4 | met |
+| pd_current, own current with pd asserted (nA) | reported | 855 | 519 | 1552 | 1319 | 555 | reported |
 | pd_lna_current, LNA current with pd asserted (nA) | reported | 0.029 | 0.0039 | 0.83 | 0.020 | 0.31 | reported |
-| sat_margin, least vds − vdsat (mV), schematic | at least 50 | 76.4 | 56.8 | 56.1 | 87.8 | 76.0 | met |
+| sat_margin, least vds − vdsat (mV), schematic | at least 50 | 92.0 | 77.7 | 62.9 | 97.5 | 83.0 | met |
 | injector current once running (nA), schematic | at most 1 | under 1e-12 | under 1e-12 | under 1e-12 | under 1e-12 | under 1e-12 | met |
 
-The ramp and pdrelease testbenches also print the overshoot of the LNA current at turn-on (doc/turnon.png). The model testbench prints, at each corner, the gate noise by named source, gm's breakdown into the corner's resistors and capacitors, MOS models, temperature and supply, σ(gm) over a population of 120,000 mismatch draws with the expected largest and smallest of 30 samples, and the noise figure that the chain adds at 2.4 GHz against Cdec and the choke's Q. gm_mismatch_crossings and gm_sigma are out of reach within the 300 µA own-current limit. The model expects the largest of 30 cold_fast samples at 30.15 mS with a spread of 0.48 mS, and the fixed-seed run's largest is 30.90 mS. Holding it under 30.625 mS needs σ(gm) near 2.8 %, and the replica against M1 alone takes 2.4 % of the 3.3 % at cold_fast. The four attempts and the analysis are in doc/design_notes.rst (gm over mismatch). The crossings of the specification's ranges and the tracking of gm against the reference resistor are in doc/crossings.rst, written by `make crossings` outside CI. At four crossings the own current exceeds 300 µA (up to 429.7 µA at ff, 1.62 V, 85 C with low passives), which the specification judges at typical only.
+The ramp and pdrelease testbenches also print the overshoot of the LNA current at turn-on (doc/turnon.png). The model testbench prints, at each corner, the gate noise by named source, gm's breakdown into the corner's resistors and capacitors, MOS models, temperature and supply, σ(gm) over a population of 120,000 mismatch draws with the expected largest and smallest of 30 samples, and the noise figure that the chain adds at 2.4 GHz against Cdec and the choke's Q.
+
+The pair strings, the PMOS mirror and output units and the followers have four times the gate area of the fourth attempt at the same currents, which brought σ(gm) at cold_fast from 3.09 to 2.70 % over 200 samples under seed 11 (`make yield`, extracted core), with the largest sample at 30.38 mS and none of 200 outside the window. At hot_slow the same run gives σ 2.98 % and a least sample of 20.16 mS. The model puts σ(gm) at cold_fast at 2.77 % (3.35 % on the fourth attempt) and expects the largest of 30 samples there at 29.89 mS with a spread of 0.39 mS, 1.9 spreads under the limit. The fixed-seed run's largest is 29.97 mS. gm_sigma, the project's own row, is still missed at tt and slow, because what is left is mostly the replica against M1, which only more current would reduce. The five attempts and the analysis are in doc/design_notes.rst (gm over mismatch).
+
+The crossings of the specification's ranges and the tracking of gm against the reference resistor are in doc/crossings.rst, written by `make crossings` outside CI for the circuit of the fourth attempt and not run again on this one. The start window's crossing that the review of this circuit found (ss, 0 C, 1.62 V with low passives) gives 72.4 µs of settle_ramp and 64.0 µs of settle_pd on the schematic. The two-tone runs of doc/linearity.rst also belong to the circuit of the fourth attempt.
 
 The list of what is not met or not built yet is signoff/pending, which CI prints. Only a last line of SIGNOFF PASS from signoff means signed off, and this design is not signed off yet.
 
@@ -76,7 +80,7 @@ The list of what is not met or not built yet is signoff/pending, which CI prints
 
 The project needs the `signoff` command, which judges every row of the specification over the corners and mismatch and prints SIGNOFF PASS, OPEN or FAIL as its last line, together with ngspice, Magic and the SKY130 PDK under $PDK_ROOT (and KLayout's Python module for the layout picture). Only SIGNOFF PASS is signed off.
 
-Set up and run the whole chain at the typical corner, one testbench after another:
+Set up and run the whole chain at the typical corner, every testbench in one call on eight cores (3 min 17 s in a fresh clone on this machine, against about 19 minutes when each testbench extracted the core again):
 
     make setup typical
 
@@ -84,7 +88,7 @@ Run the tests and the sign-off of every configuration in signoff/, then print si
 
     make test
 
-`make sim BENCH=ripple CORNER=slow` runs one testbench at one corner while designing. `make crossings` runs the testbenches once at the crossings of the specification's ranges and writes doc/crossings.rst.
+`make sim BENCH=ripple CORNER=slow` runs one testbench at one corner while designing. `make yield` runs the op testbench over 200 mismatch samples at cold_fast and at hot_slow under seed 11, another draw than the rows' own, and prints each population's mean, σ, least, largest and count outside the gm window (15 to 25 minutes a corner on two cores). `make crossings` runs the testbenches once at the crossings of the specification's ranges and writes doc/crossings.rst.
 
 `make characteristics` writes doc/characteristics.rst, the datasheet's tables, and the model's two plots (doc/gate_noise.png and doc/gm_population.png) from the last `signoff run` of each configuration in build/signoff/. `make plots` runs the datasheet's sweeps (gm against temperature, the LNA device's size and an added source resistance, the impedance seen back from the gate, and the turn-on) and draws them into doc/ with their figures in doc/figures.rst. `make linearity` runs the two-tone testbenches at tt on the schematic and writes doc/linearity.rst. `make plots` and `make linearity` run outside CI on two cores.
 
@@ -96,10 +100,10 @@ Run the tests and the sign-off of every configuration in signoff/, then print si
 |---|---|
 | circuit/ | one SPICE subcircuit a block: kembias_ref, kembias_mirror, kembias_buffer, kembias_pd, kembias_core, kembias |
 | model/ | kembias.py, the model of the gate noise and of gm over corners and mismatch, which the model testbench runs at each corner |
-| bench/ | ngspice testbenches, the LNA fixture (bench/lna.spice), the shared chain netlist, measure.py, which computes the figures that need the raw files, crossings.py, which writes doc/crossings.rst, plot_turnon.py, which draws doc/turnon.png, datasheet.py, which draws the datasheet's plots, linearity.py, which writes doc/linearity.rst, and characteristics.py, which writes doc/characteristics.rst |
+| bench/ | ngspice testbenches, the LNA fixture (bench/lna.spice), the shared chain netlist, measure.py, which computes the figures that need the raw files, crossings.py, which writes doc/crossings.rst, plot_turnon.py, which draws doc/turnon.png, datasheet.py, which draws the datasheet's plots, linearity.py, which writes doc/linearity.rst, characteristics.py, which writes doc/characteristics.rst, and yield.py, which runs make yield |
 | layout/ | kembias_core.tcl, the Magic script that draws the core from the kit's device generators, and picture.py, which renders the layout picture in doc/ |
 | signoff/ | the sign-off configurations (kembias of the whole chain, kembias_core of the drawn core, kembias_headroom of the device margins), the locked limits (copied unchanged from the lock) and the pending list |
-| tests/ | pytest tests of measure.py, crossings.py, the linearity figures and the model, with their inputs in tests/cases, and the planted faults in tests/faults |
+| tests/ | pytest tests of measure.py, crossings.py, yield.py, the linearity figures and the model, with their inputs in tests/cases, and the planted faults in tests/faults |
 | doc/ | the datasheet with its generated tables, figures and plots, the linearity runs, design review table, design notes, the crossings table, and the layout picture |
 
 The LNA fixture is part of every testbench and of no block. Its M1 is 40 fingers of nfet_01v8 at 5 µm by 0.15 µm with a 0.6 pF gate-source capacitor, an inductively degenerated input match (Lg 5.2 nH, Ls 1.1 nH), a 22 nH choke, an LC output match, and Q = 15 loss resistors on every inductor at every frequency.
