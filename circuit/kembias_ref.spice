@@ -88,7 +88,7 @@ xpb pb vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 
 * wide-swing diode, vp is taken from the cascode drain
 xcb vp vpc pb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
 
-* cascode bias over one string of the pair
+* cascode bias over a 14-finger string
 * 2.5 um sets vpc so that the mirrors and their cascodes all keep 50 mv of margin
 xpc vpc vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58 mult=1 m=1
 xnc vpc vn vss vss kembias_string
@@ -96,8 +96,8 @@ xnc vpc vn vss vss kembias_string
 * start-up, with no zero-current solution
 * long pull-up keeps the idle current near 0.3 ua
 xsup vsu vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 mult=1 m=1
-* a string like the pair's own carries half of side a's current when running,
-* many times the pull-up's, at every corner
+* 14 fingers at vn, half a pair string, can sink about half of side a's current once the
+* reference runs, many times the pull-up's, at every corner
 xsense vsu vn vss vss kembias_string
 * the injector pulls vp and the bypassed cf down to vn within a few us
 xsinj vp vsu vn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1
