@@ -263,11 +263,19 @@ def write_scratch(work, model, parameters):
     return config, headroom
 
 
-def simulate(config, benches, corners, out, jobs, samples=0, schematic=False):
-    """One signoff sim call; returns its values and the failures that it printed."""
+def simulate(config, benches, corners, out, jobs, samples=0, schematic=False, seed=None,
+             strict=False):
+    """One signoff sim call; returns its values and the failures that it printed.
+
+    corners are Corner entries or the names of the configuration's own. With strict, a
+    failure raises instead of being returned.
+    """
     shutil.rmtree(out, ignore_errors=True)
-    command = ["signoff", "sim", config, *benches, "--corner", ",".join(c.name for c in corners),
+    names = [getattr(corner, "name", corner) for corner in corners]
+    command = ["signoff", "sim", config, *benches, "--corner", ",".join(names),
                "--samples", str(samples), "--out", out, "-j", str(jobs)]
+    if seed is not None:
+        command += ["--seed", str(seed)]
     if schematic:
         command.append("--schematic")
     print(" ".join(command), flush=True)
@@ -277,7 +285,6 @@ def simulate(config, benches, corners, out, jobs, samples=0, schematic=False):
         handle.write(output)
     sys.stdout.write(output)
 
-    names = [corner.name for corner in corners]
     failures = run_failures(output, benches, names)
     # signoff sim exits 1 when a row is missed, which is expected here
     if result.returncode not in (0, 1):
@@ -291,6 +298,9 @@ def simulate(config, benches, corners, out, jobs, samples=0, schematic=False):
         for bench in benches:
             for name in names:
                 failures.setdefault((bench, name), str(error))
+    if strict and failures:
+        raise CrossingError("; ".join(f"{bench} at {name}: {message}"
+                                      for (bench, name), message in sorted(failures.items())))
     return values, failures
 
 

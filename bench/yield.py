@@ -9,16 +9,14 @@ import argparse
 import math
 import os
 import re
-import shutil
 import statistics
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import crossings  # noqa: E402
 
 ROOT = crossings.ROOT
-CONFIG = "signoff/kembias.toml"
+CONFIG = crossings.CONFIG
 LIMITS = os.path.join(ROOT, "signoff", "kembias.limits.toml")
 ROW = "gm_mismatch_crossings"
 CORNERS = ("cold_fast", "hot_slow")
@@ -65,20 +63,6 @@ def line(corner, result, limit):
             f"{limit.text()} ({result['below']} below, {result['above']} above)")
 
 
-def simulate(corner, samples, seed, jobs, out):
-    shutil.rmtree(out, ignore_errors=True)
-    command = ["signoff", "sim", CONFIG, "op", "--corner", corner, "--samples", str(samples),
-               "--seed", str(seed), "--out", out, "-j", str(jobs)]
-    print(" ".join(command), flush=True)
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    with open(out + ".log", "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    # signoff sim exits 1 when a row is missed, which a population may well do
-    if result.returncode not in (0, 1):
-        raise YieldError(f"signoff sim exited with {result.returncode}, see {out}.log")
-    return crossings.read_values(os.path.join(out, "spec", "values.csv"))
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--samples", type=int, default=200)
@@ -92,7 +76,8 @@ def main(argv=None):
         failed = False
         for corner in arguments.corner or CORNERS:
             out = os.path.join(ROOT, "build", "yield", corner)
-            values = simulate(corner, arguments.samples, arguments.seed, arguments.jobs, out)
+            values, _ = crossings.simulate(CONFIG, ["op"], [corner], out, arguments.jobs,
+                                           arguments.samples, seed=arguments.seed, strict=True)
             figures = population(values, ROW, corner)
             if len(figures) != arguments.samples:
                 print(f"{corner}: {len(figures)} of {arguments.samples} samples gave a figure")

@@ -1,5 +1,6 @@
 import math
 import os
+import subprocess
 import sys
 
 import pytest
@@ -140,6 +141,28 @@ def test_run_failures_keeps_errors_only():
               "other tt: ngspice: Error: elsewhere\n")
     failures = crossings.run_failures(output, ["op", "ramp"], ["tt"])
     assert failures == {("ramp", "tt"): "ngspice: Error: timestep too small; see build/x/run.log"}
+
+
+# signoff runs
+
+def test_simulate_passes_the_seed_and_raises_when_strict(tmp_path, monkeypatch):
+    commands = []
+
+    def refused(command, **options):
+        commands.append(command)
+        return subprocess.CompletedProcess(command, 2, "", "signoff: no such bench\n")
+
+    monkeypatch.setattr(crossings.subprocess, "run", refused)
+    out = str(tmp_path / "run")
+    values, failures = crossings.simulate("scratch.toml", ["op"], ["cold_fast"], out, 2,
+                                          samples=5, seed=11)
+    assert commands[0][commands[0].index("--seed") + 1] == "11"
+    assert commands[0][commands[0].index("--corner") + 1] == "cold_fast"
+    assert values == {}
+    assert failures[("op", "cold_fast")] == "signoff sim exited with 2"
+    with pytest.raises(crossings.CrossingError):
+        crossings.simulate("scratch.toml", ["op"], ["cold_fast"], out, 2, strict=True)
+    assert "--seed" not in commands[1]
 
 
 # reference resistor

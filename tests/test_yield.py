@@ -59,13 +59,6 @@ def test_summary_refuses_too_few_or_garbled_figures():
         yield_.summary([28.0, "29.0"], GM)
 
 
-def test_garbled_or_missing_values_fail():
-    with pytest.raises(crossings.CrossingError):
-        crossings.read_values(case("crossings_values_garbled.csv"))
-    with pytest.raises(crossings.CrossingError):
-        crossings.read_values(case("no_such_values.csv"))
-
-
 def test_summary_line_names_the_window():
     result = yield_.summary([28.0, 29.0, 30.7, 28.8, 27.5], GM)
     text = yield_.line("cold_fast", result, GM)
