@@ -2,9 +2,10 @@
 
 Gate noise. Every noise source of the bias chain is a device (a MOS, a string of the
 reference pair, a resistor) whose noise is a current i_k between its nodes a_k and b_k.
-With Z_n(f) the voltage at the LNA gate for 1 A injected into node n of the whole chain,
+With G_k(f) = |Z_b_k(f) - Z_a_k(f)|^2, where Z_n is the voltage at the LNA gate for 1 A
+injected into node n of the whole chain,
 
-    S_gate(f) = sum_k S_k(f) |Z_b_k(f) - Z_a_k(f)|^2
+    S_gate(f) = sum_k S_k(f) G_k(f)
 
 and the devices are summed in named sources: the reference, the mirror (Rf and the
 output branches into ird, ifb, ifr and ivc), the replica loop, Rg, the output follower,
@@ -12,6 +13,10 @@ the level-shift sinks, the vcas diode, Riso and the power-down block's switches,
 are off. Cf, Cg, Cd, Cdec and the other MIM capacitors make no noise and act only
 through Z_n. The power-down block's logic reaches the bias only through the switches'
 gates and is left out.
+
+G_k is read from a test resistor across a_k and b_k in the chain's .noise. Its noise at
+the gate is S_t G_k, where S_t is the resistor's own density alone, so one noise
+analysis gives every G_k at once, and 1e12 ohm loads no node.
 
 At 2.4 GHz the chain reaches the gate only through the choke, so the cold end is a
 Thevenin source e_L, Z_L. Taking Cdec off it gives the follower side alone,
@@ -34,18 +39,22 @@ with s_k and c_k from steps of +-1 mV (resistors +-1 %) and sigma_k the kit's Pe
 figure for the device's size, drawn POPULATION times from SEED.
 
 Runs, all at the corner of $SIGNOFF_HEADER, in $SIGNOFF_DIR:
-- chain.sp, the whole chain with the LNA fixture on $SIGNOFF_NETLIST (the extracted
-  core): operating point, the compared .noise at the gate, and the injections that give
-  Z_n at every device node, at the gate, the cold end (vbias) and the LNA input.
-- devices.sp, each noise device alone with its terminals held at the chain's node
-  voltages: S_k(f) is the noise of its terminal current, and xcdec's admittance gives Cdec.
+- chain_op.sp, the operating point of the whole chain with the LNA fixture on
+  $SIGNOFF_NETLIST (the extracted core), which starts every later analysis of it.
+- chain.sp, the same chain with a test resistor across every noise device: the compared
+  .noise at the gate, which also gives G_k over the sweep, G_k at 2.4 GHz at the gate and
+  the LNA output, and, by injection, the impedance of the cold end (vbias) at 2.4 GHz and
+  the transfers of the vcas diode's paths at 100 kHz.
+- devices.sp, each noise device and the test resistor alone with its terminals held at
+  the chain's node voltages: S_k(f) is the noise of its terminal current, and xcdec's
+  admittance gives Cdec.
 - breakdown_*.sp, the chain's operating point on $SIGNOFF_NETLIST at the typical
   corner, and with the header's process, resistor and capacitor, temperature or supply
   moved to the corner's.
 - schematic.sp and mismatch.sp, the chain on the schematic netlists, because the
   extraction renames every device: the operating point, which also starts the
-  extraction's runs, each matched device's threshold (resistor value), and the LNA gm
-  for a step up and down of each.
+  extraction's first one, each matched device's threshold (resistor value), and the
+  LNA gm for a step up and down of each.
 - fixture.sp, the LNA fixture alone under an ideal bias: the impedance seen into the
   choke from the cold end, the choke and source branch impedances with the gate held
   at ground, and F0 for each Cdec' and Q' of the budget.
@@ -54,6 +63,7 @@ Sigma of each matched device comes from the kit's model files named in the heade
 
 import argparse
 import ast
+import functools
 import json
 import math
 import os
@@ -81,7 +91,6 @@ DUT = "xdut"
 CORE = "xdut.xcore."
 GATE = "xlna.g1"
 COLD_END = "vbias"
-LNA_INPUT = "rfin"
 OUTPUT = "rfout"
 GM = "@m.xlna.xm1.msky130_fd_pr__nfet_01v8[gm]"
 
@@ -118,6 +127,11 @@ SINK_PATHS = {"output sink": "xcore.xbuf.xnls", "replica sink": "xcore.xbuf.xnls
 
 DECOUPLING = "xcore.xbuf.xcdec"
 
+# the source's resistor and the test resistor, noise devices outside the kembias instance
+PORT = "rport"
+TEST = "rtest"
+TEST_OHM = 1e12
+
 # matched devices of the population; each finger of the two pair strings draws apart,
 # and strings of one side are alike, so one string of each side is stepped finger by finger
 PAIR_STRINGS = {"xcore.xref.xa1": 4, "xcore.xref.xb1": 16}
@@ -132,6 +146,9 @@ MATCHED_RESISTORS = ["xcore.xref.xrref", "xcore.xbuf.xrls", "xcore.xbuf.xrlsr",
                      "xcore.xbuf.xrvc", "xcore.xbuf.xrvf"]
 THRESHOLD_STEP = 1e-3
 RESISTOR_STEP = 0.01
+# a curvature from steps of 1 mV is about 1e-8 of gm, so the operating points of the steps
+# are converged far below the default tolerances, whatever point they start from
+STEP_OPTIONS = ".option reltol=1e-7 vntol=1e-12 abstol=1e-16"
 
 POPULATION = 120000
 SAMPLES = 30
@@ -323,6 +340,29 @@ def node_voltages(data, nets):
     return voltages
 
 
+def op_voltages(data):
+    """Node voltages of an operating-point raw file, without branch currents."""
+    currents = {name[2:-1] for name in data if name.startswith("i(")}
+    return {name: float(np.real(value[0])) for name, value in data.items()
+            if not name.startswith(("v(", "i(")) and "#" not in name and name != "0"
+            and name not in currents}
+
+
+def nodeset_lines(voltages):
+    if not voltages:
+        raise ModelError("no node voltages for nodesets")
+    return [f".nodeset v({net})={value:.9g}" for net, value in voltages.items()]
+
+
+def port_resistor():
+    """Terminals and value of the source's resistor in the chain testbench."""
+    port = [line for line in chain_lines() if line.split()[0].lower() == PORT]
+    if len(port) != 1:
+        raise ModelError(f"the chain has no single {PORT}")
+    _, high, low, value = port[0].split()[:4]
+    return (high, low), value
+
+
 # kit mismatch
 
 def kit_constants(path):
@@ -340,17 +380,30 @@ def kit_constants(path):
     return constants
 
 
-def subcircuit_text(path, name):
+@functools.lru_cache(maxsize=None)
+def kit_text(path):
+    """A kit model file in lower case, read once a run."""
     try:
         with open(path) as handle:
-            text = handle.read().lower()
+            return handle.read().lower()
     except OSError as error:
         raise ModelError(f"cannot read {path}: {error}") from error
-    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends", text,
+
+
+@functools.lru_cache(maxsize=None)
+def subcircuit_text(path, name):
+    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends", kit_text(path),
                       re.MULTILINE | re.DOTALL)
     if not match:
         raise ModelError(f"{path}: no subcircuit {name}")
     return match.group(0)
+
+
+@functools.lru_cache(maxsize=None)
+def braced_parameters(subcircuit):
+    """The parameters of a subcircuit that are set by an expression in braces; the last wins."""
+    return {match.group(1): match.group(2)
+            for match in re.finditer(r"(\w+)\s*=\s*\{([^}]*)\}", subcircuit)}
 
 
 def evaluate(expression, names, default=0.0):
@@ -402,9 +455,7 @@ def threshold_sigma(subcircuit, constants, width, length, mult):
     The instance's delvto is linear in its AGAUSS draw, so sigma is its value for a draw
     of 1 less its value for 0, with every corner term at zero.
     """
-    parameters = {}
-    for match in re.finditer(r"(\w+)\s*=\s*\{([^}]*)\}", subcircuit):
-        parameters[match.group(1)] = match.group(2)
+    parameters = braced_parameters(subcircuit)
     if "delvto" not in parameters:
         raise ModelError("the subcircuit has no delvto")
     expression = parameters["delvto"]
@@ -442,19 +493,31 @@ def resistor_sigmas(subcircuit, constants, width, length, mult):
 
 # equations
 
-def gate_density(densities, transfers):
-    """Gate noise density that each device gives, S_k |Z_b - Z_a|^2.
+def squared_transfer(noise_power, own_density):
+    """G of a test resistor: its noise power at the output over its own density alone."""
+    noise_power = np.asarray(noise_power, dtype=float)
+    own_density = np.asarray(own_density, dtype=float)
+    if np.any(own_density <= 0):
+        raise ModelError("the test resistor makes no noise")
+    if np.any(noise_power < 0):
+        raise ModelError("negative noise power")
+    return noise_power / own_density
 
-    densities: {device: S(f)}; transfers: {device: (Z_a(f), Z_b(f))}, with None for ground.
+
+def gate_density(densities, gains):
+    """Gate noise density that each device gives, S_k G_k.
+
+    densities: {device: S(f)}; gains: {device: G(f)}, the squared transfer of its current.
     """
     total = {}
     for device, density in densities.items():
-        z_a, z_b = transfers[device]
-        transfer = (0 if z_b is None else np.asarray(z_b)) - (0 if z_a is None else np.asarray(z_a))
         density = np.asarray(density, dtype=float)
+        gain = np.asarray(gains[device], dtype=float)
         if np.any(density < 0):
             raise ModelError(f"{device}: negative noise density")
-        total[device] = density * np.abs(transfer) ** 2
+        if np.any(gain < 0):
+            raise ModelError(f"{device}: negative gain")
+        total[device] = density * gain
     return total
 
 
@@ -640,100 +703,124 @@ class Corner:
         for index, (_, vector, _, _, _) in enumerate(self.parameters):
             control += [f"let base{index} = {vector}", f"print base{index}"]
         deck = write_deck(self.folder, "schematic.sp", "kembias model: the chain on schematics",
-                          [self.header] + SCHEMATICS + [FIXTURE], self.chain_body(), control)
+                          [self.header] + SCHEMATICS + [FIXTURE],
+                          self.chain_body() + [STEP_OPTIONS], control)
         text = ngspice(self.folder, deck)
         self.base = read_prints(text, ["gm0"] + [f"base{index}"
                                                  for index in range(len(self.parameters))])
         self.schematic_op = measure.read_raw(os.path.join(self.folder, "schematic_op.raw"))
-        self.nodeset_lines = self.nodesets()
+        voltages = op_voltages(self.schematic_op)
+        # the nets inside the pair strings follow from vn, and each nodeset costs a pass over
+        # every node in the first iterations of an operating point
+        strings = tuple(f"{DUT}.{path}." for path, device in self.devices.items()
+                        if device[1] in STRINGS)
+        self.schematic_nodesets = nodeset_lines({net: value for net, value in voltages.items()
+                                                 if not net.startswith(strings)})
+        self.nodeset_lines = self.nodesets(voltages)
 
     def chain_body(self):
         return chain_lines() + ["vsupply supply 0 {vdd}", "vpower pdrive 0 0"]
 
-    def nodesets(self):
-        """Starting values for the extraction's named nets from the schematic's operating point.
-
-        Without them every operating point of the extracted chain falls back to gmin
-        stepping, which costs seconds an analysis.
-        """
+    def nodesets(self, voltages):
+        """Starting values for the extraction's named nets from the schematic's operating point."""
         with open(self.netlist) as handle:
             tokens = set(handle.read().lower().split())
-        lines = []
-        for name, value in self.schematic_op.items():
-            if name.startswith(("v(", "i(")) or "#" in name or name == "0":
-                continue
+        chosen = {}
+        for name, value in voltages.items():
             net = extracted_net(name)
             if net.startswith(CORE) and net[len(CORE):] not in tokens:
                 continue
             if "." in net and not net.startswith(("xdut.", "xlna.")):
                 continue
-            lines.append(f".nodeset v({net})={float(np.real(value[0])):.9g}")
-        if not lines:
-            raise ModelError("no nodesets from the schematic operating point")
-        return lines
+            chosen[net] = value
+        return nodeset_lines(chosen)
 
     # chain on the extraction
 
-    def run_chain(self):
-        nodes = {net for path in self.sources for net in self.terminals(path) if net != "0"}
-        self.nodes = sorted(nodes | {COLD_END, LNA_INPUT})
+    def run_operating_point(self):
+        """Operating point of the extracted chain, which then starts each of its analyses.
 
-        body = self.chain_body() + self.nodeset_lines
+        The schematic's named nets alone leave the strings' inner nodes to Newton's
+        iteration, which at the slow corner falls back to gmin stepping at about 20 s an
+        analysis. With every node set it converges in a few iterations.
+        """
+        control = ["op", "write chain_op.raw all", f"let gm_corner = {GM} * 1e3", "print gm_corner"]
+        deck = write_deck(self.folder, "chain_op.sp", "kembias model: operating point of the chain",
+                          [self.header, self.netlist, TOP, FIXTURE],
+                          self.chain_body() + self.nodeset_lines, control)
+        self.corner_gm = read_prints(ngspice(self.folder, deck), ["gm_corner"])["gm_corner"]
+        self.operating = measure.read_raw(os.path.join(self.folder, "chain_op.raw"))
+        self.chain_nodesets = nodeset_lines(op_voltages(self.operating))
+
+    def run_chain(self):
+        self.port = port_resistor()[0]
+        self.pairs = sorted({self.terminals(path) for path in self.sources} | {self.port})
+        body = self.chain_body() + self.chain_nodesets
+        body += [f"{TEST}{index} {extracted_net(a)} {extracted_net(b)} {TEST_OHM:g}"
+                 for index, (a, b) in enumerate(self.pairs)]
+
+        # injections for the complex transfers: the cold end's own impedance at 2.4 GHz, and
+        # the vcas diode's node and the sinks' drains at 100 kHz
+        injected = [(COLD_END, RF_HZ), (self.terminals(DIODE)[0], COMPARED_HZ)]
+        injected += [(self.terminals(sink)[0], COMPARED_HZ) for sink in SINK_PATHS.values()]
         body += [f"iinject{index} 0 {extracted_net(node)} dc 0 ac 0"
-                 for index, node in enumerate(self.nodes)]
-        control = ["op", "write chain_op.raw all", f"let gm_corner = {GM} * 1e3",
-                   "print gm_corner", "destroy all",
-                   f"noise v({GATE}) vport {SWEEP} 1", "setplot noise1",
-                   "write chain_noise.raw", "destroy all", "alter vport ac = 0"]
-        for index, node in enumerate(self.nodes):
-            saved = f"v({GATE}) v({COLD_END}) v({extracted_net(node)})"
-            control += [f"alter iinject{index} ac = 1",
-                        f"ac {SWEEP}", f"write inject{index}_lf.raw {saved}",
-                        f"ac lin 1 {RF_HZ:g} {RF_HZ:g}",
-                        f"write inject{index}_rf.raw {saved} v({OUTPUT})",
+                 for index, (node, _) in enumerate(injected)]
+
+        tests = " ".join(f"onoise_{TEST}{index}" for index in range(len(self.pairs)))
+        control = [f"noise v({GATE}) vport {SWEEP} 1", "setplot noise1",
+                   "write chain_noise.raw", "destroy all"]
+        for key, output in (("gate_rf", GATE), ("output_rf", OUTPUT)):
+            control += [f"noise v({output}) vport lin 1 {RF_HZ:g} {RF_HZ:g} 1", "setplot noise1",
+                        f"write {key}.raw {tests}", "destroy all"]
+        control.append("alter vport ac = 0")
+        for index, (node, frequency) in enumerate(injected):
+            control += [f"alter iinject{index} ac = 1", f"ac lin 1 {frequency:g} {frequency:g}",
+                        f"write inject{index}.raw v({GATE}) v({extracted_net(node)})",
                         f"alter iinject{index} ac = 0", "destroy all"]
         deck = write_deck(self.folder, "chain.sp", "kembias model: the chain with its lna",
                           [self.header, self.netlist, TOP, FIXTURE], body, control)
-        self.corner_gm = read_prints(ngspice(self.folder, deck), ["gm_corner"])["gm_corner"]
-        self.operating = measure.read_raw(os.path.join(self.folder, "chain_op.raw"))
+        ngspice(self.folder, deck)
+
         noise = measure.read_raw(os.path.join(self.folder, "chain_noise.raw"))
         self.frequency = np.real(noise["frequency"])
         self.chain_density = np.sqrt(measure.noise_power(noise, DUT + "."))
+        runs = {"gate": noise}
+        for key in ("gate_rf", "output_rf"):
+            runs[key] = measure.read_raw(os.path.join(self.folder, f"{key}.raw"))
+        self.test_power = {key: [np.real(data[f"onoise_{TEST}{index}"]) ** 2
+                                 for index in range(len(self.pairs))]
+                           for key, data in runs.items()}
+        self.injected = {}
+        for index, (node, _) in enumerate(injected):
+            data = measure.read_raw(os.path.join(self.folder, f"inject{index}.raw"))
+            self.injected[node] = {"gate": complex(data[GATE][0]),
+                                   "self": complex(data[extracted_net(node)][0])}
 
-        self.transfers = {}
-        for index, node in enumerate(self.nodes):
-            low = measure.read_raw(os.path.join(self.folder, f"inject{index}_lf.raw"))
-            high = measure.read_raw(os.path.join(self.folder, f"inject{index}_rf.raw"))
-            if not np.allclose(np.real(low["frequency"]), self.frequency, rtol=1e-6):
-                raise ModelError("the noise and injection sweeps differ")
-            name = extracted_net(node)
-            self.transfers[node] = {
-                "gate": low[GATE], "self": low[name],
-                "gate_rf": complex(high[GATE][0]), "cold_rf": complex(high[COLD_END][0]),
-                "output_rf": complex(high[OUTPUT][0])}
-
-    def transfer(self, path, key):
-        """(Z_a, Z_b) of a device's noise current, None for ground."""
-        return tuple(None if net == "0" else self.transfers[net][key]
-                     for net in self.terminals(path))
+    def gain(self, pair, key):
+        """G of a current between the pair's nets: at the gate over the sweep ("gate"), or at
+        2.4 GHz at the gate ("gate_rf") or the LNA output ("output_rf")."""
+        power = self.test_power[key][self.pairs.index(pair)]
+        if key == "gate":
+            return squared_transfer(power, self.density[TEST])
+        return float(squared_transfer(power[0], self.density_rf[TEST]))
 
     # devices alone
 
     def run_devices(self):
-        order = sorted(self.sources) + ["rport"]
+        order = sorted(self.sources) + [PORT, TEST]
         nets = {net for path in self.sources for net in self.devices[path][2]}
         voltage = node_voltages(self.operating, sorted({extracted_net(net) for net in nets}))
-        port = [line for line in chain_lines() if line.split()[0].lower() == "rport"]
-        if len(port) != 1:
-            raise ModelError("the chain has no single rport")
-        _, port_high, port_low, port_value = port[0].split()[:4]
-        voltage.update({port_high: 0.0, port_low: 0.0})
+        port, port_value = port_resistor()
+        resistors = {PORT: (list(port), port_value),
+                     TEST: ([f"{TEST}a", f"{TEST}b"], f"{TEST_OHM:g}")}
+        for terminals, _ in resistors.values():
+            voltage.update(dict.fromkeys(terminals, 0.0))
 
         body = ["vin in 0 dc 0 ac 1", "rin in 0 1k"]
         control = ["op"]
         for index, path in enumerate(order):
-            if path == "rport":
-                terminals, settings = [port_high, port_low], port_value
+            if path in resistors:
+                terminals, settings = resistors[path]
             else:
                 _, model, terminals, parameters = self.devices[path]
                 settings = model + " " + " ".join(f"{key}={value}"
@@ -742,7 +829,7 @@ class Corner:
             for net, node in zip(terminals, local):
                 held = 0.0 if net == "0" else voltage[extracted_net(net)]
                 body.append(f"vhold{index}t{local.index(node)} {node} 0 dc {held:.9g}")
-            kind = "r" if path == "rport" else "x"
+            kind = "r" if path in resistors else "x"
             body.append(f"{kind}device{index} {' '.join(local)} {settings}")
             body.append(f"hsense{index} sense{index} 0 vhold{index}t0 1")
         for sink in SINK_PATHS.values():
@@ -778,7 +865,7 @@ class Corner:
             low = measure.read_raw(os.path.join(self.folder, f"device{index}_lf.raw"))
             high = measure.read_raw(os.path.join(self.folder, f"device{index}_rf.raw"))
             if not np.allclose(np.real(low["frequency"]), self.frequency, rtol=1e-6):
-                raise ModelError("the device and injection sweeps differ")
+                raise ModelError("the device and chain sweeps differ")
             self.density[path] = np.real(low["onoise_spectrum"]) ** 2
             self.density_rf[path] = float(np.real(high["onoise_spectrum"][0])) ** 2
 
@@ -787,7 +874,7 @@ class Corner:
     def noise(self):
         paths = sorted(self.sources)
         low = gate_density({path: self.density[path] for path in paths},
-                           {path: self.transfer(path, "gate") for path in paths})
+                           {path: self.gain(self.terminals(path), "gate") for path in paths})
         by_source = {}
         for path, power in low.items():
             by_source[self.sources[path]] = by_source.get(self.sources[path], 0) + power
@@ -812,14 +899,13 @@ class Corner:
         node, ground = self.terminals(DIODE)
         if ground != "0":
             raise ModelError("the vcas diode does not return to vss")
-        index = int(np.argmin(np.abs(np.log(self.frequency / COMPARED_HZ))))
-        node_voltage = -self.transfers[node]["self"][index]
-        total = -self.transfers[node]["gate"][index]
+        node_voltage = -self.injected[node]["self"]
+        total = -self.injected[node]["gate"]
         parts = {}
         for label, sink in SINK_PATHS.items():
             drain = self.terminals(sink)[0]
             drawn = self.sink_transconductance[sink] * node_voltage
-            parts[label] = -drawn * self.transfers[drain]["gate"][index]
+            parts[label] = -drawn * self.injected[drain]["gate"]
         parts["vcas and the rest"] = total - sum(parts.values())
         return in_phase_shares(parts, total)
 
@@ -874,40 +960,35 @@ class Corner:
     def noise_figure(self):
         """Added noise figure at 2.4 GHz from the gate density, and its budget over Cdec and Q."""
         paths = sorted(self.sources)
-        density = {path: np.array([self.density_rf[path]]) for path in paths}
-        gate = gate_density(density, {path: self.transfer(path, "gate_rf") for path in paths})
-        gate_power = sum(float(value[0]) for value in gate.values())
-        source_power = self.density_rf["rport"] * abs(self.transfers[LNA_INPUT]["gate_rf"]) ** 2
+        density = {path: self.density_rf[path] for path in paths}
+        gate = gate_density(density, {path: self.gain(self.terminals(path), "gate_rf")
+                                      for path in paths})
+        gate_power = sum(float(value) for value in gate.values())
+        source_power = self.density_rf[PORT] * self.gain(self.port, "gate_rf")
         added = gate_power / source_power
 
         # every path to the lna output, the cascode gate's among them
-        output = gate_density(density, {path: self.transfer(path, "output_rf") for path in paths})
-        output_power = sum(float(value[0]) for value in output.values())
-        added_output = output_power / (
-            self.density_rf["rport"] * abs(self.transfers[LNA_INPUT]["output_rf"]) ** 2)
+        output = gate_density(density, {path: self.gain(self.terminals(path), "output_rf")
+                                        for path in paths})
+        output_power = sum(float(value) for value in output.values())
+        added_output = output_power / (self.density_rf[PORT] * self.gain(self.port, "output_rf"))
         design_quality = self.choke.imag / self.choke.real
         nearest = min(BUDGET_Q, key=lambda quality: abs(quality - design_quality))
         if abs(nearest / design_quality - 1) > 0.01:
             raise ModelError(f"the fixture's choke Q of {design_quality:.3g} is no budget point")
         own = self.own_factor[(self.cdec, nearest)]
 
+        # every device reaches the gate from the cold end through the same network, so the
+        # budget scales the gate noise by the current that 1 V of e_L drives into the gate
         omega = 2 * math.pi * RF_HZ
-        z_cold = self.transfers[COLD_END]["cold_rf"]
+        z_cold = self.injected[COLD_END]["self"]
         z_left = 1 / (1 / z_cold - 1 / self.into_choke)
-        followers = {}
-        for path in paths:
-            z_a, z_b = self.transfer(path, "cold_rf")
-            cold = (0 if z_b is None else z_b) - (0 if z_a is None else z_a)
-            e_left = cold * (z_left + self.into_choke) / self.into_choke
-            followers[path] = without_decoupling(z_left, e_left, self.cdec, omega)
+        z_follower, e_follower = without_decoupling(z_left, 1.0, self.cdec, omega)
 
         def current_power(cdec, quality):
             choke = complex(self.choke.imag / quality, self.choke.imag)
-            power = 0.0
-            for path, (z_follower, e_follower) in followers.items():
-                z_end, e_end = with_decoupling(z_follower, e_follower, cdec, omega)
-                power += self.density_rf[path] * abs(e_end / (z_end + choke)) ** 2
-            return power
+            z_end, e_end = with_decoupling(z_follower, e_follower, cdec, omega)
+            return abs(e_end / (z_end + choke)) ** 2
 
         reference = current_power(self.cdec, design_quality)
         budget = []
@@ -1048,7 +1129,8 @@ class Corner:
                             f"let {label}{index} = {GM}", f"print {label}{index}", "destroy all"]
             control.append(f"alter {vector} = {value:.12g}")
         deck = write_deck(self.folder, "mismatch.sp", "kembias model: steps of matched devices",
-                          includes, self.chain_body(), control)
+                          includes, self.chain_body() + [STEP_OPTIONS] + self.schematic_nodesets,
+                          control)
         text = ngspice(self.folder, deck)
         steps = read_prints(text, [f"{label}{index}" for index in range(len(parameters))
                                    for label in ("up", "down")])
@@ -1132,6 +1214,7 @@ def main(argv=None):
     try:
         corner = Corner(arguments.dir, arguments.header, arguments.netlist)
         corner.run_schematic()
+        corner.run_operating_point()
         corner.run_chain()
         corner.run_devices()
         noise = corner.noise()

@@ -27,26 +27,55 @@ def test_rc_filter_noise():
     frequency = np.array([corner / 10, corner, corner * 10])
     current = 4 * BOLTZMANN * temperature / resistance * np.ones(3)
     impedance = resistance / (1 + 2j * math.pi * frequency * resistance * capacitance)
-    density = model.gate_density({"r": current}, {"r": (impedance, None)})["r"]
+    density = model.gate_density({"r": current}, {"r": np.abs(impedance) ** 2})["r"]
     expected = 4 * BOLTZMANN * temperature * resistance \
         / (1 + (frequency / corner) ** 2)
     assert density == pytest.approx(expected, rel=1e-12)
     assert density[1] == pytest.approx(expected[0] / 2 * (1 + 0.01), rel=1e-12)
 
 
-def test_gate_density_takes_the_difference_of_its_nodes():
-    ones = np.ones(2)
-    same = model.gate_density({"d": ones}, {"d": (2 * ones, 2 * ones)})["d"]
-    opposite = model.gate_density({"d": ones}, {"d": (ones, -ones)})["d"]
-    to_ground = model.gate_density({"d": ones}, {"d": (None, 3 * ones)})["d"]
-    assert same == pytest.approx([0, 0])
-    assert opposite == pytest.approx([4, 4])
-    assert to_ground == pytest.approx([9, 9])
+def test_gain_of_a_test_resistor_across_the_rc_filter():
+    # a test resistor across R parallel C puts S_t |Z|^2 at the node, so G is |Z|^2
+    resistance, capacitance, temperature = 100e3, 10e-12, 300.0
+    frequency = np.array([1e4, 1e5, 1e6])
+    impedance = resistance / (1 + 2j * math.pi * frequency * resistance * capacitance)
+    own = 4 * BOLTZMANN * temperature / model.TEST_OHM
+    gain = model.squared_transfer(own * np.abs(impedance) ** 2, own)
+    assert gain == pytest.approx(np.abs(impedance) ** 2, rel=1e-12)
+    assert gain[0] == pytest.approx(resistance ** 2 / (1 + (2 * math.pi * 1e4 * 1e-6) ** 2))
 
 
-def test_gate_density_refuses_negative_density():
+def test_gain_refuses_a_silent_or_negative_test_resistor():
     with pytest.raises(model.ModelError):
-        model.gate_density({"d": np.array([-1.0])}, {"d": (np.array([1.0]), None)})
+        model.squared_transfer(np.array([1.0]), 0.0)
+    with pytest.raises(model.ModelError):
+        model.squared_transfer(np.array([1.0]), np.array([-1.0]))
+    with pytest.raises(model.ModelError):
+        model.squared_transfer(np.array([-1.0]), 1.0)
+
+
+def test_gate_density_weights_each_device_by_its_gain():
+    ones = np.ones(2)
+    density = model.gate_density({"a": ones, "b": 2 * ones}, {"a": 3 * ones, "b": ones})
+    assert density["a"] == pytest.approx([3, 3])
+    assert density["b"] == pytest.approx([2, 2])
+
+
+def test_gate_density_refuses_negative_density_or_gain():
+    with pytest.raises(model.ModelError):
+        model.gate_density({"d": np.array([-1.0])}, {"d": np.array([1.0])})
+    with pytest.raises(model.ModelError):
+        model.gate_density({"d": np.array([1.0])}, {"d": np.array([-1.0])})
+
+
+def test_op_voltages_leave_branch_currents_out():
+    data = {"v(supply)": np.array([1.8]), "supply": np.array([1.8]),
+            "i(vown)": np.array([3e-4]), "vown": np.array([3e-4]),
+            "xdut.vn": np.array([0.8 + 0j]), "m.x1#body": np.array([0.1])}
+    assert model.op_voltages(data) == {"supply": 1.8, "xdut.vn": 0.8}
+    assert model.nodeset_lines({"xdut.vn": 0.8}) == [".nodeset v(xdut.vn)=0.8"]
+    with pytest.raises(model.ModelError):
+        model.nodeset_lines({})
 
 
 def test_at_frequency_on_log_axis():
