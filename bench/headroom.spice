@@ -1,6 +1,7 @@
 kembias headroom: saturation margin of every device that must be saturated, and the start-up injector
 
 .include chain.spice
+.include nodesets.spice
 
 vsupply supply 0 {vdd}
 vpower pdrive 0 0

@@ -1,6 +1,7 @@
 kembias noise_lf: lna drain-current noise from the bias chain, 10 khz to 1 mhz
 
 .include chain.spice
+.include nodesets.spice
 
 vsupply supply 0 {vdd}
 vpower pdrive 0 0

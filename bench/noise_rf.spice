@@ -1,6 +1,7 @@
 kembias noise_rf: noise figure that the bias chain adds at 2.4 ghz
 
 .include chain.spice
+.include nodesets.spice
 
 vsupply supply 0 {vdd}
 vpower pdrive 0 0

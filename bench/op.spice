@@ -1,6 +1,7 @@
 kembias op: lna device gm at the operating point
 
 .include chain.spice
+.include nodesets.spice
 
 vsupply supply 0 {vdd}
 vpower pdrive 0 0

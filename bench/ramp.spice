@@ -5,11 +5,15 @@ kembias ramp: settling and own current after a 10 us supply ramp
 vsupply supply 0 pwl(0 0 10u {vdd})
 vpower pdrive 0 0
 
+* the step follows the truncation error, which is fine at the turn-on and the window's
+* close and coarse in the slow tail. gear keeps the trapezoidal method's point-to-point
+* ringing off the switch edges, where it read as overshoot
+.option method=gear trtol=1
+
 .control
 set filetype=ascii
 save v.xlna.vsense#branch vown#branch
-* 50 ns steps resolve the lna current's turn-on, which lasts under a microsecond
-tran 0.1u 400u 0 50n uic
+tran 0.1u 400u 0 1u uic
 let lna_current = i(v.xlna.vsense)
 let own_current = i(vown)
 let start = 0 * time

@@ -1,6 +1,7 @@
 kembias ripple: lna current moved by 10 mv of supply ripple at 1 mhz
 
 .include chain.spice
+.include nodesets.spice
 
 vsupply supply 0 dc {vdd} ac 0.01
 vpower pdrive 0 0

@@ -1,6 +1,7 @@
 kembias stability: loop gain of the output follower and the replica loop
 
 .include chain.spice
+.include nodesets.spice
 
 vsupply supply 0 {vdd}
 vpower pdrive 0 0

@@ -1,6 +1,7 @@
 kembias stability_release: output follower loop gain at a quarter of its current, as just after power-down release
 
 .include chain.spice
+.include nodesets.spice
 
 vsupply supply 0 {vdd}
 vpower pdrive 0 0

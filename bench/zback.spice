@@ -1,6 +1,7 @@
 kembias zback: impedance seen back from the lna gate at 10 mhz, and its peak up to 100 mhz
 
 .include chain.spice
+.include nodesets.spice
 
 vsupply supply 0 {vdd}
 vpower pdrive 0 0
