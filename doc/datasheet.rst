@@ -190,5 +190,5 @@ Caveats:
 - 30 samples reach about 2σ, so a row met by 30 samples is not met at 3σ. The model's 3σ range is given for every corner.
 - kembias_mirror and kembias_pd are simulated as schematics in every run, and the device margins (sat_margin, injector) on the schematic, because an extraction renames every device. The model's mismatch sensitivities come from the schematic for the same reason, and the rest of the model from the extracted chain.
 - The kit's poly resistors have no flicker noise model.
-- The model's noise agrees with the chain's .noise within 0.15 % (model testbench) because its densities and transfers are taken from runs of the same extracted chain. The comparison shows that no source is left out and that each device alone makes the noise it makes in the chain, not that an independent calculation agrees.
+- The model's noise agrees with the chain's .noise within 0.15 % (model testbench) because its densities and transfers are taken from runs of the same extracted chain, the transfers from test resistors across each device in the chain's own noise analyses. The comparison shows that no source is left out and that each device alone makes the noise it makes in the chain, not that an independent calculation agrees.
 - The linearity runs simulate the schematic at tt only, and were made on the previous circuit. The crossings of doc/crossings.rst were also run on the previous circuit.

@@ -162,7 +162,7 @@ The first attempt above moved the reference and output PMOS to pfet_01v8 for its
 Turn-on spike and the transient step
 ------------------------------------
 
-With a 0.5 µs maximum step the transients under-resolved the turn-on, and at ss, 0 C and 1.62 V with low passives the step added a ringing that read as 58 µs of settling against 27.6 µs at 20 ns. The ramp and pdrelease testbenches now use 50 ns, within 1.2 % of the peak and 0.07 µs of the settling at 20 ns, and they print the overshoot. The overshoot was 52 % at tt and 108 % at cold_fast: vcas lags at turn-on, the replica cascode is off, ird rails to vdd, and the closed bypass carries it onto vgf and vbias. A diode-connected nfet_01v8_lvt from ird to vcas, off in operation because ird sits 0.17 V or more below vcas, now lets the replica current lift vcas instead, and the overshoot is under 0.2 % at every corner (doc/turnon.png).
+With a 0.5 µs maximum step the transients under-resolved the turn-on, and at ss, 0 C and 1.62 V with low passives the step added a ringing that read as 58 µs of settling against 27.6 µs at 20 ns. The ramp and pdrelease testbenches then used a 50 ns step, within 1.2 % of the peak and 0.07 µs of the settling at 20 ns, and they print the overshoot. They now let the truncation error choose the step (see Run time of the testbenches). The overshoot was 52 % at tt and 108 % at cold_fast: vcas lags at turn-on, the replica cascode is off, ird rails to vdd, and the closed bypass carries it onto vgf and vbias. A diode-connected nfet_01v8_lvt from ird to vcas, off in operation because ird sits 0.17 V or more below vcas, now lets the replica current lift vcas instead, and the overshoot is under 0.2 % at every corner (doc/turnon.png).
 
 Impedance peak above 10 MHz
 ---------------------------
@@ -353,7 +353,7 @@ These figures come from the extracted core in the project's testbenches:
 
 The previous figures are from the README's results table of the previous circuit and drawing, so the differences are not the drawing's alone. The figures of this drawing come from ``signoff sim`` runs of the compact core while it was drawn, and the final ``signoff run signoff/kembias.toml`` gives the same values (81.4 Ω, 82.8 Ω, 70.1° and 88.7°). ``signoff run signoff/kembias_core.toml`` passes on this drawing: zero DRC errors in KLayout and Magic, an LVS match, gm on the extraction at every corner (24.59, 21.72, 27.10, 28.29 and 21.53 mS at tt, slow, fast, cold_fast and hot_slow) and the planted layout fault failing LVS.
 
-Run times on this machine, shared with other work: ``make layout`` about 5 s, ``signoff extract signoff/kembias_core.toml kembias_core`` about 25 s, ``signoff run signoff/kembias_core.toml -j 2`` about 5 minutes (DRC in KLayout and Magic 151 s, LVS 57 s, the op testbench at five corners 238 s and the planted fault 44 s), and ``bash .ci/run`` on a fresh clone about 26 minutes on eight cores, most of it ``signoff run signoff/kembias.toml``, whose model testbench took about 7 minutes a corner on the extracted chain there.
+Run times on this machine, shared with other work: ``make layout`` about 5 s, ``signoff extract signoff/kembias_core.toml kembias_core`` about 25 s, ``signoff run signoff/kembias_core.toml -j 2`` about 5 minutes (DRC in KLayout and Magic 151 s, LVS 57 s, the op testbench at five corners 238 s and the planted fault 44 s), and ``bash .ci/run`` on a fresh clone about 26 minutes on eight cores at the time, most of it ``signoff run signoff/kembias.toml``, whose model testbench took about 7 minutes a corner on the extracted chain there. The section Run time of the testbenches gives the present times.
 
 Traps met in the compact drawing
 --------------------------------
@@ -381,6 +381,298 @@ Floating wells in the device row
 
 sl over the previous figure
    sl first read 134 fF, above the previous drawing's 128 fF, because its strap to Cls ran up through the follower rows and along the channel. Cls moved to the first column, over the level shifts, and the strap now rises over the level-shift segments from the xrls head, which gives 127 fF.
+
+Run time of the testbenches
+---------------------------
+
+CI must finish within 120 minutes on a machine of two cores. At the fifth attempt ``bash .ci/run`` on a fresh clone took 42 min 43 s on eight cores and 222 minutes of user CPU time, about 110 minutes of it in simulations on two cores. Summed over corners and samples, the model testbench took 81.5 CPU-minutes, the op testbench with its mismatch samples 38.6, pdrelease 37.9, ramp 37.1 and the other nine testbenches 24.
+
+The time went to four things, measured with ngspice's rusage on single runs at tt and slow.
+
+- Every run of the extracted chain spends about 5 s of CPU time reading its netlist before any analysis. ngspice expands the kit's model subcircuit, about 5,300 lines with its bins, once for each of the extraction's 1,520 MOS devices, which takes about 1 GB. The drawn core's 420 dummies take over a second of it. No testbench setting changes this, so the 155 runs of the op testbench cost about 13 CPU-minutes however fast their operating points converge.
+- ramp and pdrelease capped the step at 50 ns, which forced about 8,000 steps of the whole extracted chain at about 43 ms a step, 6 to 7 minutes a corner.
+- Every operating point fell back to gmin stepping. Newton's iteration from ngspice's own starting point failed after its 100 iterations, and gmin stepping took about 100 more, about 5 s of an op run at tt and 2 s on the schematic. The model's nodesets, taken from the schematic, name no inner node of the drawn strings, so its extracted chain still fell back at slow, where each nodeset made the iterations dearer and an analysis took about 20 s.
+- The model solved 64 operating points of the extracted chain a corner (the operating point, the compared noise analysis, and 31 injected nodes at two frequencies each) and 182 of the schematic for its mismatch steps, and spent 12 s reading the kit's 2 MB model file again for each matched device.
+
+These changes were made.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Change
+     - CPU time a corner, before and after
+   * - model
+     - The transfers of the noise devices come from a test resistor of 1e12 Ω across each device's terminals in the chain's noise analyses, one over the sweep and two at 2.4 GHz, in place of 62 AC analyses. Four injections remain for the complex transfers of the vcas diode's paths and for the cold end's impedance. The noise-figure budget needs no per-device transfer at the cold end, because every device reaches the gate from there through the same network, so their ratio cancels. The extracted chain's operating point is solved once (chain_op.sp), and every later analysis starts from it with a nodeset on each of its 702 nodes and converges in about eight iterations. The mismatch steps start from the schematic's named nets. The kit's model files are read once a run.
+     - 11.4 to about 3 minutes at tt, 21.6 to 4 to 5 at slow
+   * - op, noise_rf, noise_lf, zback, ripple, stability, stability_release, headroom
+     - bench/nodesets.spice gives starting values for the chain's named nets from the typical corner, with the nets that hang from the supply written against vdd. Newton's iteration then converges directly at tt, fast, cold_fast and hot_slow, and in about half of the mismatch samples at slow.
+     - an op run from about 11 to 6 s at tt, about the same at slow
+   * - ramp, pdrelease
+     - The step follows the truncation error (trtol 1) with a cap of 1 µs, and the integration is gear, 620 to 690 points at tt and slow against 8,000 to 8,400.
+     - 7 to 8 minutes to about 1
+   * - slowramp
+     - The step cap is 10 µs instead of 2 µs, about 200 points instead of about 730. Its figure is the operating point at 1.4 ms.
+     - 55 to 35 s
+
+After these changes ``time bash .ci/run`` on a fresh clone with an empty HOME took 15 min 44 s on this machine's eight cores, with 72.5 minutes of user and 4.9 minutes of system CPU time. In that run the model testbench took 192 s at tt to 302 s at slow, ramp and pdrelease 42 to 56 s a corner, and the op testbench's 155 runs about 22 CPU-minutes. The planted faults took 91 s and the drawn core's configuration, with DRC, LVS and its fault, about 5 minutes.
+
+Three failures were met on the way.
+
+Nodesets and the default tolerance
+   From the nodesets, Newton's iteration stops once its last update is within the default reltol of 1e-3, and gm came out up to 0.19 % from the point that gmin stepping reaches (the second of the 30 samples at tt read 23.418 against 23.373 mS). bench/nodesets.spice sets reltol to 1e-5, with which every sample at tt and slow gives the same gm within 3e-5 of itself.
+
+Mismatch curvatures from nodesets
+   The curvature of gm in a step of 1 mV is about 1e-8 of gm, under the default tolerance. Started from nodesets, the steps stopped earlier than gmin stepping does, the curvatures changed by up to 13 times and some changed sign (the replica's from −6.9 to 92.5 per V², relative to gm), and the model's expected extremes of 30 samples moved by 0.14 % and their spreads by 5 %. The schematic and mismatch decks now converge to reltol 1e-7, vntol 1e-12 and abstol 1e-16, and the curvatures agree with those of gmin stepping within 0.3 %.
+
+Overshoot and trapezoidal ringing
+   With the step chosen by the truncation error, the trapezoidal method rang where the start window closes and the bypass switches open, and pdrelease's overshoot at tt read 0.008 to 0.027 % for step caps from 20 ns to 1 µs, against 0.018 % with the fixed 50 ns step. Gear integration at trtol 1 with a 1 µs cap reads 0.0178 % there.
+
+The figures that the testbenches print, before (previous commit) and after, from ``signoff sim signoff/kembias.toml BENCH --corner tt,slow`` on the extracted core (the op testbench with its 30 samples) and ``signoff sim signoff/kembias_headroom.toml headroom --corner tt,slow`` on the schematic. A figure with a limit may move by a tenth of its margin, and one without by 1 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt before
+     - tt after
+     - slow before
+     - slow after
+   * - op.gm_ms (mS)
+     - 19.125 to 30.625, at tt 24.5 to 25.5
+     - 24.5880
+     - 24.5881
+     - 21.7168
+     - 21.7168
+   * - op.gm_ms over 30 samples, least and largest (mS)
+     - 19.125 to 30.625
+     - 23.024, 26.265
+     - 23.024, 26.265
+     - 20.117, 23.337
+     - 20.117, 23.337
+   * - op.gm_ms over 30 samples, σ over mean
+     - at most 0.03
+     - 0.03423
+     - 0.03423
+     - 0.03842
+     - 0.03842
+   * - noise_rf.nf_added_db
+     - at most 0.15
+     - 1.617e-5
+     - 1.618e-5
+     - 1.560e-5
+     - 1.560e-5
+   * - noise_rf.nf_choke_db
+     - reported
+     - 0.08281
+     - 0.08281
+     - 0.07724
+     - 0.07724
+   * - noise_lf.idnoise_pct
+     - at most 0.05
+     - 0.01610
+     - 0.01610
+     - 0.01682
+     - 0.01682
+   * - noise_lf.vn100k_nv
+     - reported
+     - 12.291
+     - 12.291
+     - 11.891
+     - 11.891
+   * - zback.z10meg_ohm
+     - at most 100
+     - 75.189
+     - 75.189
+     - 82.035
+     - 82.035
+   * - zback.zpeak_ohm
+     - at most 100 (stretch)
+     - 75.444
+     - 75.444
+     - 84.234
+     - 84.234
+   * - ripple.ripple_pct
+     - under 0.1
+     - 0.031232
+     - 0.031231
+     - 0.022688
+     - 0.022688
+   * - ramp.settle_us
+     - at most 200
+     - 54.27
+     - 54.10
+     - 85.11
+     - 84.94
+   * - ramp.overshoot_pct
+     - reported
+     - 0.01798
+     - 0.01791
+     - 0.02882
+     - 0.02875
+   * - ramp.ibias_ua
+     - at most 300 at tt
+     - 298.566
+     - 298.565
+     - 236.207
+     - 236.208
+   * - pdrelease.settle_us
+     - at most 200
+     - 46.35
+     - 46.17
+     - 77.18
+     - 76.95
+   * - pdrelease.overshoot_pct
+     - reported
+     - 0.01796
+     - 0.01784
+     - 0.02898
+     - 0.02892
+   * - slowramp.gm_ms (mS)
+     - 19.125 to 30.625
+     - 24.5879
+     - 24.5879
+     - 21.7168
+     - 21.7168
+   * - stability.pm_fvf_deg
+     - at least 45
+     - 72.10
+     - 72.10
+     - 73.91
+     - 73.91
+   * - stability.pm_replica_deg
+     - at least 45
+     - 88.49
+     - 88.49
+     - 88.54
+     - 88.54
+   * - stability_release.pm_release_deg
+     - at least 45
+     - 73.11
+     - 73.11
+     - 79.65
+     - 79.65
+   * - pdcurrent.pd_own_na
+     - reported
+     - 855.21
+     - 855.21
+     - 519.05
+     - 519.05
+   * - pdcurrent.pd_lna_na
+     - reported
+     - 0.029009
+     - 0.029009
+     - 0.0038822
+     - 0.0038822
+   * - headroom.sat_margin_mv (schematic)
+     - at least 50
+     - 92.03
+     - 92.03
+     - 77.68
+     - 77.62
+   * - model.error_pct
+     - at most 10
+     - 0.1065
+     - 0.1065
+     - 0.07818
+     - 0.07821
+   * - model.vn100k_model_nv
+     - reported
+     - 12.304
+     - 12.304
+     - 11.900
+     - 11.900
+   * - model.nf_added_db
+     - reported
+     - 5.926e-6
+     - 5.926e-6
+     - 4.176e-6
+     - 4.176e-6
+   * - model.gm_sigma_pct
+     - reported
+     - 3.1737
+     - 3.1736
+     - 3.5411
+     - 3.5409
+   * - model.gm_largest30_ms, its spread (mS)
+     - reported
+     - 26.181, 0.3872
+     - 26.182, 0.3872
+     - 23.273, 0.3767
+     - 23.274, 0.3767
+   * - model.gm_smallest30_ms (mS)
+     - reported
+     - 22.993
+     - 22.994
+     - 20.132
+     - 20.134
+
+Every other figure that these runs print moved by less than 0.04 % of itself, the model's breakdown, source shares and mismatch shares among them. The injector current of the headroom testbench is 5e-17 nA at tt either way. Outside CI, at the crossing that the start window is shortest (ss, 0 C, 1.62 V, low passives, extracted core), settle_ramp went from 73.31 to 73.10 µs and settle_pd from 65.30 to 65.02 µs. The ramp's overshoot there went from 0.0305 to 0.0292 %, 4 % of itself, a figure that the step choice moves as much as described above.
+
+Supply ripple at cold_fast
+--------------------------
+
+The ripple row read 0.030 % at cold_fast on the fourth attempt and 0.056 % on the fifth (extracted core). An AC run with 10 mV on the supply at 1 MHz that splits M1's current into gm·vgs and gds·vds shows the path. On the schematic at cold_fast:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Fourth attempt
+     - Fifth attempt
+   * - LNA current ripple (%)
+     - 0.0436
+     - 0.0552
+   * - through M1's drain, gds·vds (%), in phase with the supply
+     - 0.0622
+     - 0.0618
+   * - through M1's gate, gm·vgs (%), against the supply
+     - 0.0190
+     - 0.0064
+   * - M1's drain (µV)
+     - 279
+     - 274
+   * - M1's gate (µV)
+     - 11.9
+     - 3.4
+   * - vcas (µV)
+     - 60.5
+     - 62.2
+   * - M1's gds (mS)
+     - 4.25
+     - 4.31
+
+The supply reaches the LNA current through the LNA's own cascode. M2's drain is the supply through Ld, and M2's drain conductance and its gate-drain capacitance into vcas move M1's drain by about 275 µV for 10 mV. M1 at 0.24 V of drain voltage has a gm over gds of about 6.6 at cold_fast, so that path alone gives 0.062 %. The chain's own ripple at the gate arrives in opposite phase and cancelled part of it. The larger followers cut the gate's ripple from 11.9 to 3.4 µV, so less is cancelled, and the bias chain itself carries less ripple than before. The only repair inside kembias is more capacitance on vcas. Cvc of 9 units instead of 3 gives 0.049 % and 30 units 0.045 % at cold_fast on the schematic, because M2's drain conductance stays. It is not made, since it would fill the MIM columns that are kept for the sinks' filter, and the row keeps 0.044 % of margin.
+
+Follower margin at a quarter of its current
+-------------------------------------------
+
+The stability_fvf_release row read 76.0° at fast on the fourth attempt and 62.8° on the fifth (extracted core). On the schematic at fast the stability_release testbench gives 78.5° at 7.4 MHz for the fourth attempt and 61.1° at 7.8 MHz for the fifth, and this loop gain:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frequency
+     - Fourth attempt
+     - Fifth attempt
+   * - 100 kHz
+     - 67.4, −62°
+     - 84.3, −65°
+   * - 1 MHz
+     - 7.74, −89°
+     - 9.45, −92°
+   * - 4 MHz
+     - 1.92, −96°
+     - 2.25, −106°
+   * - 7 MHz
+     - 1.05, −101°
+     - 1.14, −117°
+   * - 20 MHz
+     - 0.303, −114°
+     - 0.248, −136°
+
+Beyond the dominant pole the phase now falls 45° under −90° near 20 MHz, against about 45 MHz before. The pole that moved is at nf, the node between the two sections of the output follower's composite device. At a quarter of its current the native devices run in weak inversion, where gm does not grow with width, and the top section's fourfold fingers load nf with about four times the capacitance. With the top section back at 14 fingers and the bottom kept at 56, the margin at fast is 78.8° and stability_fvf 89.4° on the schematic. With the bottom section at 14 instead, it is 39.2°. The repair costs no current but is not made. The follower rows draw top and bottom fingers alternately on shared diffusion, so a smaller top section needs the rows redrawn, and the replica follower's top section must shrink with it to keep both followers at one current density, which would raise σ(gm) by about 3 % of itself (the model's shares of xfrt and xft grow from 2.0 to 7.9 % of the variance at tt). The row keeps 17.8° over its limit at fast.
 
 Planted faults
 --------------

@@ -48,8 +48,8 @@ kembias_core is drawn (layout/kembias_core.tcl, 465 µm by 521 µm, 0.242 mm²),
 | drain_noise (%) | at most 0.05 | 0.016 | 0.017 | 0.014 | 0.018 | 0.015 | met |
 | z_back (ohm) | at most 100 | 75.2 | 82.0 | 66.4 | 67.8 | 81.4 | met |
 | ripple (%) | under 0.1 | 0.031 | 0.023 | 0.052 | 0.056 | 0.015 | met |
-| settle_ramp (µs) | at most 200 | 54.3 | 85.1 | 43.4 | 42.6 | 70.6 | met |
-| settle_pd (µs) | at most 200 | 46.4 | 77.2 | 35.8 | 34.7 | 62.8 | met |
+| settle_ramp (µs) | at most 200 | 54.1 | 84.9 | 43.3 | 42.4 | 70.4 | met |
+| settle_pd (µs) | at most 200 | 46.2 | 76.9 | 35.7 | 34.5 | 62.7 | met |
 | current (µA) | at most 300 at tt | 298.6 | | | | | met |
 | startup, gm after 1 ms ramp (mS) | 19.125 to 30.625 | 24.59 | 21.72 | 27.09 | 28.29 | 21.47 | met |
 | stability_fvf (deg) | at least 45 | 72.1 | 73.9 | 71.2 | 70.1 | 73.0 | met |
@@ -80,13 +80,15 @@ The list of what is not met or not built yet is signoff/pending, which CI prints
 
 The project needs the `signoff` command, which judges every row of the specification over the corners and mismatch and prints SIGNOFF PASS, OPEN or FAIL as its last line, together with ngspice, Magic and the SKY130 PDK under $PDK_ROOT (and KLayout's Python module for the layout picture). Only SIGNOFF PASS is signed off.
 
-Set up and run the whole chain at the typical corner, every testbench in one call on eight cores (3 min 17 s in a fresh clone on this machine, against about 19 minutes when each testbench extracted the core again):
+Set up and run the whole chain at the typical corner, every testbench in one call on eight cores (1 min 49 s in a fresh clone on this machine):
 
     make setup typical
 
 Run the tests and the sign-off of every configuration in signoff/, then print signoff/pending:
 
     make test
+
+This is the test command that .ci/run calls after it installs what the project uses. `time bash .ci/run` in a fresh clone with an empty HOME took 15 min 44 s on this machine's eight cores, with 72.5 minutes of user and 4.9 minutes of system CPU time, which puts a machine of two cores at about 40 minutes (an estimate from that CPU time, not a run on two cores). The model testbench takes 3 to 5 minutes a corner and the op testbench's 155 runs about 22 CPU-minutes, and every run of the extracted chain spends about 5 s of CPU time reading the kit's models for its 1,520 devices. The design notes (Run time of the testbenches) give where the time goes and what was changed to fit two cores.
 
 `make sim BENCH=ripple CORNER=slow` runs one testbench at one corner while designing. `make yield` runs the op testbench over 200 mismatch samples at cold_fast and at hot_slow under seed 11, another draw than the rows' own, and prints each population's mean, σ, least, largest and count outside the gm window (15 to 25 minutes a corner on two cores). `make crossings` runs the testbenches once at the crossings of the specification's ranges and writes doc/crossings.rst.
 
@@ -100,7 +102,7 @@ Run the tests and the sign-off of every configuration in signoff/, then print si
 |---|---|
 | circuit/ | one SPICE subcircuit a block: kembias_ref, kembias_mirror, kembias_buffer, kembias_pd, kembias_core, kembias |
 | model/ | kembias.py, the model of the gate noise and of gm over corners and mismatch, which the model testbench runs at each corner |
-| bench/ | ngspice testbenches, the LNA fixture (bench/lna.spice), the shared chain netlist, measure.py, which computes the figures that need the raw files, crossings.py, which writes doc/crossings.rst, plot_turnon.py, which draws doc/turnon.png, datasheet.py, which draws the datasheet's plots, linearity.py, which writes doc/linearity.rst, characteristics.py, which writes doc/characteristics.rst, and yield.py, which runs make yield |
+| bench/ | ngspice testbenches, the LNA fixture (bench/lna.spice), the shared chain netlist and its starting operating point (bench/nodesets.spice), measure.py, which computes the figures that need the raw files, crossings.py, which writes doc/crossings.rst, plot_turnon.py, which draws doc/turnon.png, datasheet.py, which draws the datasheet's plots, linearity.py, which writes doc/linearity.rst, characteristics.py, which writes doc/characteristics.rst, and yield.py, which runs make yield |
 | layout/ | kembias_core.tcl, the Magic script that draws the core from the kit's device generators, and picture.py, which renders the layout picture in doc/ |
 | signoff/ | the sign-off configurations (kembias of the whole chain, kembias_core of the drawn core, kembias_headroom of the device margins), the locked limits (copied unchanged from the lock) and the pending list |
 | tests/ | pytest tests of measure.py, crossings.py, yield.py, the linearity figures and the model, with their inputs in tests/cases, and the planted faults in tests/faults |
