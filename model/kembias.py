@@ -132,6 +132,9 @@ PORT = "rport"
 TEST = "rtest"
 TEST_OHM = 1e12
 
+# outputs of the test resistors' noise analyses at 2.4 GHz, by gain key
+RF_OUTPUTS = {"gate_rf": GATE, "output_rf": OUTPUT}
+
 # matched devices of the population; each finger of the two pair strings draws apart,
 # and strings of one side are alike, so one string of each side is stepped finger by finger
 PAIR_STRINGS = {"xcore.xref.xa1": 4, "xcore.xref.xb1": 16}
@@ -769,7 +772,7 @@ class Corner:
         tests = " ".join(f"onoise_{TEST}{index}" for index in range(len(self.pairs)))
         control = [f"noise v({GATE}) vport {SWEEP} 1", "setplot noise1",
                    "write chain_noise.raw", "destroy all"]
-        for key, output in (("gate_rf", GATE), ("output_rf", OUTPUT)):
+        for key, output in RF_OUTPUTS.items():
             control += [f"noise v({output}) vport lin 1 {RF_HZ:g} {RF_HZ:g} 1", "setplot noise1",
                         f"write {key}.raw {tests}", "destroy all"]
         control.append("alter vport ac = 0")
@@ -785,7 +788,7 @@ class Corner:
         self.frequency = np.real(noise["frequency"])
         self.chain_density = np.sqrt(measure.noise_power(noise, DUT + "."))
         runs = {"gate": noise}
-        for key in ("gate_rf", "output_rf"):
+        for key in RF_OUTPUTS:
             runs[key] = measure.read_raw(os.path.join(self.folder, f"{key}.raw"))
         self.test_power = {key: [np.real(data[f"onoise_{TEST}{index}"]) ** 2
                                  for index in range(len(self.pairs))]
