@@ -7,7 +7,7 @@ BENCHES := op noise_rf noise_lf zback ripple ramp pdrelease slowramp stability s
 BENCH ?= op
 CORNER ?= tt
 
-.PHONY: setup typical sim tests layout picture signoff test lock crossings plots linearity characteristics yield
+.PHONY: setup typical sim tests layout picture signoff test lock crossings plots linearity characteristics yield cascode
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -24,13 +24,23 @@ sim: layout
 tests:
 	$(PYTHON) -m pytest -q tests
 
-# magic reads an existing cell instead of drawing it, so the folder starts empty
+# every drawn block has its own folder, because magic reads an existing cell
+# instead of drawing it, and the blocks' generators may give cells one name.
+# each folder starts empty. layout/abstract.tcl then writes the block's LEF view
+DRAWN := $(filter-out abstract,$(basename $(notdir $(wildcard layout/*.tcl))))
+
 layout:
 	rm -rf build/layout
-	mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/kembias_core.tcl < /dev/null > magic.log 2>&1; \
-	grep -q "^Error" magic.log && { grep "^Error" magic.log; exit 1; }; \
-	test -f kembias_core.mag -a -f kembias_core.gds || { tail -20 magic.log; exit 1; }
+	@for cell in $(DRAWN); do \
+	    mkdir -p build/layout/$$cell; \
+	    ( cd build/layout/$$cell && \
+	      magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$$cell.tcl < /dev/null > magic.log 2>&1; \
+	      CELL=$$cell magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/abstract.tcl < /dev/null > lef.log 2>&1; \
+	      grep "^Error" magic.log lef.log && exit 1; \
+	      test -f $$cell.mag -a -f $$cell.gds -a -f $$cell.lef || { tail -20 magic.log lef.log; exit 1; } ) \
+	    || { echo "make layout: $$cell failed"; exit 1; }; \
+	    echo "drawn: build/layout/$$cell"; \
+	done
 
 picture: layout
 	$(PYTHON_EXE) layout/picture.py
@@ -58,3 +68,6 @@ characteristics:
 
 yield: layout
 	$(PYTHON) bench/yield.py -j 2
+
+cascode: layout
+	signoff sim bench/application.toml cascode --corner tt,slow,fast,cold_fast,hot_slow -j 2

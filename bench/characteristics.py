@@ -2,6 +2,8 @@
 
     signoff run signoff/kembias.toml
     signoff run signoff/kembias_core.toml
+    signoff run signoff/kembias_mirror.toml
+    signoff run signoff/kembias_pd.toml
     signoff run signoff/kembias_headroom.toml
     python3 bench/characteristics.py
 """
@@ -34,10 +36,14 @@ SOURCE = "extracted core, signoff run signoff/kembias.toml"
 # configuration, the limits files whose rows it judges, and what it simulates
 CONFIGS = [
     ("kembias", ["signoff/kembias.limits.toml", "signoff/kembias.toml"],
-     "extracted core, mirror and power-down on schematics"),
+     "extracted core, mirror and power-down"),
     ("kembias_headroom", ["signoff/kembias_headroom.toml"], "schematic"),
     ("kembias_core", ["signoff/kembias_core.limits.toml"], "extracted core"),
+    ("kembias_mirror", ["signoff/kembias_mirror.toml"], "extracted mirror, the rest on schematics"),
+    ("kembias_pd", ["signoff/kembias_pd.toml"], "extracted power-down block, the rest on schematics"),
 ]
+
+DRAWN = ["kembias_core", "kembias_mirror", "kembias_pd"]
 
 MODEL_FIGURES = [
     ("vn100k_model_nv", "gate noise density at 100 kHz, model", "nV/√Hz"),
@@ -65,6 +71,7 @@ MODEL_FIGURES = [
 SOURCE_FIGURES = [
     ("share_vcas_diode_pct", "vcas diode (xdvc, Rvc, Rvf)"),
     ("share_level_shift_sinks_pct", "level-shift sinks (xnls, xnlsr and their resistors)"),
+    ("share_sinks_filter_pct", "sinks' gate filter (Rsf)"),
     ("share_rg_pct", "Rg"),
     ("share_output_follower_pct", "output follower (xft, xfb, xs, gate stopper)"),
     ("share_mirror_pct", "mirror (Rf and the output branches)"),
@@ -350,12 +357,12 @@ def write(runs, output):
               list_table(["Row", "Parameter", "Limit", "Min", "Typ", "Max", "Unit", "Status",
                           "Source"], table, [10, 22, 9, 7, 7, 7, 5, 8, 25])]
 
-    core = reports["kembias_core"]
-    area = core.get("figures", {}).get("kembias_core.area_um2")
-    if area is None:
-        raise CharacteristicsError("the kembias_core report has no area")
-    parts += [f"The drawn kembias_core is {area / 1e6:.3f} mm² (extracted, ``signoff run "
-              "signoff/kembias_core.toml``, lvs).", ""]
+    for block in DRAWN:
+        area = reports[block].get("figures", {}).get(f"{block}.area_um2")
+        if area is None:
+            raise CharacteristicsError(f"the {block} report has no area")
+        parts += [f"The drawn {block} is {area / 1e6:.4f} mm² (extracted, ``signoff run "
+                  f"signoff/{block}.toml``, lvs).", ""]
 
     records = model_records(os.path.join(runs, "kembias"))
     values = read_values(os.path.join(runs, "kembias", "spec", "values.csv"))

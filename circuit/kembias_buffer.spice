@@ -1,4 +1,4 @@
-.subckt kembias_buffer vdd vss ird ifb ifr ivc vgf vbias vcas fg sg
+.subckt kembias_buffer vdd vss ird ifb ifr ivc vgf vbias vcas fg sg nvd nvdf
 
 * replica of m1 under a copy of its cascode
 * four of m1's fingers at m1's density, so the replica shares m1's bin and vt
@@ -23,7 +23,7 @@ xfrb nfr fg ng vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 ad=2.9 as=2.9 pd=21.8 
 xrlsr ifr slr vss sky130_fd_pr__res_high_po w=0.69 l=395.5 mult=1 m=1
 xclsr ifr slr sky130_fd_pr__cap_mim_m3_1 w=13 l=13 mult=1 m=1
 * 1.71 um holds the replica sink at a seventh of the output sink
-xnlsr slr nvd vss vss sky130_fd_pr__nfet_01v8 w=1.71 l=4 ad=0.5 as=0.5 pd=4 ps=4 mult=1 m=1
+xnlsr slr nvdf vss vss sky130_fd_pr__nfet_01v8 w=1.71 l=4 ad=0.5 as=0.5 pd=4 ps=4 mult=1 m=1
 * short shunt device for gm per gate capacitance
 xsr ng slr vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
 
@@ -41,7 +41,7 @@ xfb nf vgf nout vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 ad=2.9 as=2.9 pd=21.8
 * a sink of about a tenth of the branch leaves the rest to the follower
 xrls ifb sl vss sky130_fd_pr__res_high_po w=0.69 l=56.5 mult=1 m=1
 xcls ifb sl sky130_fd_pr__cap_mim_m3_1 w=32 l=32 mult=1 m=1
-xnls sl nvd vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=3 m=3
+xnls sl nvdf vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=3 m=3
 * gate stopper
 xrgs sl sg vss sky130_fd_pr__res_high_po w=2.85 l=3 mult=1 m=1
 xs nout sg vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=7 m=7
@@ -60,6 +60,12 @@ xrvc ivc nvd vss sky130_fd_pr__res_high_po w=0.69 l=170 mult=1 m=1
 xdvc nvd nvd vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1
 xrvf ivc vcas vss sky130_fd_pr__res_high_po w=0.69 l=210 mult=1 m=1
 xcvc vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=3 m=3
+
+* sinks' gate filter
+* the diode's noise reached the lna gate through the output sink. the filter takes it
+* off the sinks' gates, and the start window bypasses it
+xrsf nvd nvdf vss sky130_fd_pr__res_high_po w=0.35 l=510 mult=1 m=1
+xcsf nvdf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=18 m=18
 
 * start-up dump, off in operation because ird sits below vcas
 * while vcas lags at power-up and release, the replica current that the cut-off

@@ -1,4 +1,4 @@
-.subckt kembias_pd vdd vss pd vp vpf vn vsu ird vgf ifb vbias vcas
+.subckt kembias_pd vdd vss pd vp vpf vn vsu ird vgf ifb vbias vcas nvd nvdf
 
 * pd input buffer, nfets at half the pfet width for a trip near mid-supply
 * 1 um drives the vp clamp gate in a few ns
@@ -25,7 +25,7 @@ xsense hold sense vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8
 xcharge charge pddrive vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 5 mohm on 22 pf gives about 110 us to the schmitt trip. the mirror's gates take
 * about 60 us to charge with ss models whatever the passives, and they must settle
-* before rf is let in, also where low passives shorten the window by 40 %
+* before rf is let in, also at low passives, where the window is a third shorter than at slow
 xdelayres charge delay vss sky130_fd_pr__res_high_po w=0.35 l=5000
 xdelaycap delay vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35 m=9
 * minimum size empties 22 pf well inside a pd pulse
@@ -79,18 +79,8 @@ xbypassvpp vp windowbar vpf vp sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8
 xbypassirdn ird window vgf vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * 20 um pfet carries most of the ird range
 xbypassirdp ird windowbar vgf ird sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-
-* wiring
-cw_pdbar pdbar vss 5f
-cw_pddrive pddrive vss 20f
-cw_sense sense vss 2f
-cw_hold hold vss 2f
-cw_charge charge vss 2f
-cw_delay delay vss 5f
-cw_upper upper vss 1f
-cw_lower lower vss 1f
-cw_schmitt schmitt vss 2f
-cw_windowbar windowbar vss 5f
-cw_window window vss 5f
+* 2 um nfet across the sinks' gate filter. the diode node stays under 0.8 v, so an
+* nfet alone is on at 1.62 v, and both ends sit at one voltage when it opens
+xbypassnvd nvd window nvdf vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends kembias_pd

@@ -3,7 +3,7 @@ kembias datasheet
 
 kembias is the gate-bias generator for the common-source device M1 of a 2.4 GHz receive LNA in SKY130, for the radio of a wearable medical patch. It holds M1's transconductance (gm) within 25 % of its typical 24.6 mS over process, supply and temperature without trim, and the noise of its own devices adds under 2e-5 dB to the LNA's noise figure (extracted core, ``signoff run signoff/kembias.toml``). Over mismatch, the 30 fixed-seed samples at every corner stay within the window, and the project's own σ(gm) row is still missed at tt and slow (see Unmet rows and caveats).
 
-The bias is active and has a low output impedance. A replica of M1, four of its 5 µm by 0.15 µm fingers under an eight-finger cascode, is held at a copy of the reference current by a small flipped-voltage follower (FVF) in a loop. The loop node is filtered by Rg and Cg and drives an output FVF, a scaled copy of the replica's follower, at the cold end of the LNA's bias choke through Riso, with Cdec to ground. The current comes from a self-biased constant-gm beta multiplier on res_high_po, so M1's gm follows the reference resistor, and it reaches the replica and the followers through a cascoded PMOS mirror whose gate line is filtered by Rf and Cf. A start window in the power-down block bypasses both filters during power-up and after power-down release.
+The bias is active and has a low output impedance. A replica of M1, four of its 5 µm by 0.15 µm fingers under an eight-finger cascode, is held at a copy of the reference current by a small flipped-voltage follower (FVF) in a loop. The loop node is filtered by Rg and Cg and drives an output FVF, a scaled copy of the replica's follower, at the cold end of the LNA's bias choke through Riso, with Cdec to ground. The followers' level-shift sinks take their gate from the vcas generator's diode through a third filter, Rsf and Csf. The current comes from a self-biased constant-gm beta multiplier on res_high_po, so M1's gm follows the reference resistor, and it reaches the replica and the followers through a cascoded PMOS mirror whose gate line is filtered by Rf and Cf. A start window in the power-down block bypasses the filters during power-up and after power-down release.
 
 .. code-block:: text
 
@@ -20,7 +20,7 @@ The bias is active and has a low output impedance. A replica of M1, four of its 
     │ kembias_core = kembias_ref  │ output FVF, Riso and Cdec, vcas  ├─────────► LNA cascode gate (vcas)
     │ + kembias_buffer            └──────────────────────────────────┘
     ┌───────────────────────────────────────────────────────────────────────┐
-    │ kembias_pd: pd buffer, start window, clamps, bypasses of Rf and Rg    │◄── pd
+    │ kembias_pd: pd buffer, start window, clamps, bypasses of Rf, Rg, Rsf  │◄── pd
     └───────────────────────────────────────────────────────────────────────┘
 
 Ports
@@ -47,6 +47,37 @@ Ports
    * - vcas
      - output
      - LNA cascode gate bias, DC only, decoupled at the LNA
+
+Drawn blocks
+------------
+
+Every block is drawn in Magic by a script of its own (layout/), and ``make layout`` writes each block's layout and its abstract view (LEF) into build/layout/BLOCK/. The top level joins the three blocks by their pins, and the testbenches simulate it from the three extractions, with the wiring between blocks estimated in circuit/kembias.spice. The abstract view gives the size, each pin on its metal and the rest of each metal layer as obstruction, and ``signoff run signoff/BLOCK.toml`` checks it against the layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size (µm)
+     - Pins, in port order
+     - Pin metal
+   * - kembias_core
+     - 464.85 by 521.50
+     - vdd vss vp vpc vn vsu vpf ird ifb ifr ivc vgf vbias vcas nvd nvdf
+     - metal3
+   * - kembias_mirror
+     - 221.35 by 131.82
+     - vdd vss vp vpf
+     - vdd and vpf on metal4, vss and vp on metal3
+   * - kembias_pd
+     - 201.47 by 148.88
+     - vdd vss pd vp vpf vn vsu ird vgf ifb vbias vcas nvd nvdf
+     - metal4, at the bottom edge
+
+The core's pins lie inside the block, at the channel between its devices and its MIM array. The sizes are those of the LEF views.
+
+.. image:: kembias_layout.png
+
+An xschem symbol of kembias (xschem/kembias.sym, with xschem/xschemrc adding its folder to the library path) has the pins of the ports table in the subcircuit's order, vdd on top, vss at the bottom, pd on the left and vbias and vcas on the right. It netlists as an instance of the subcircuit kembias, which circuit/kembias.spice and the block files define, so a schematic that places it must include those files. tests/test_symbol.py netlists a schematic that places it with xschem in batch mode and checks the order of the instance's nets.
 
 Operating conditions
 --------------------
@@ -87,7 +118,7 @@ Operating conditions
 
 The load is the LNA fixture of every testbench (bench/lna.spice): M1 is 40 fingers of nfet_01v8 at 5 µm by 0.15 µm with 0.6 pF added from gate to source, M2 is its cascode at the same size with its gate on vcas, and the input match (Lg 5.2 nH, Ls 1.1 nH), the 22 nH choke and the output match carry a Q of 15 at every frequency.
 
-Each figure below names the run that made it and says whether it comes from the schematic, the extracted core (kembias_core extracted, with kembias_mirror and kembias_pd on their schematics) or the model. The tables of doc/characteristics.rst are generated from the last ``signoff run`` of each configuration, the plots and sweeps of doc/figures.rst by ``make plots``, and doc/linearity.rst by ``make linearity``.
+Each figure below names the run that made it and says whether it comes from the schematic, the extraction (kembias_core, kembias_mirror and kembias_pd extracted) or the model. The tables of doc/characteristics.rst are generated from the last ``signoff run`` of each configuration, the plots and sweeps of doc/figures.rst by ``make plots``, and doc/linearity.rst by ``make linearity``.
 
 .. include:: characteristics.rst
 
@@ -155,8 +186,8 @@ Curves
    * - gm_size.png
      - gm against M1's finger count and an added source resistance at the five corners
      - extracted core, ``make plots``
-   * - kembias_core_layout.png
-     - the drawn core
+   * - kembias_layout.png
+     - the three drawn blocks, core, mirror and power-down, at one scale
      - ``make picture``
 
 .. image:: gate_noise.png
@@ -166,8 +197,6 @@ Curves
 .. image:: zback.png
 
 .. image:: turnon.png
-
-.. image:: kembias_core_layout.png
 
 Unmet rows and caveats
 ----------------------

@@ -206,9 +206,9 @@ The replica stays at four fingers, because its three-finger form raised σ(gm) f
 Drawn core
 ----------
 
-kembias_core is drawn by layout/kembias_core.tcl, which calls the kit's Magic device generators and places and wires the cells they make. ``make layout`` writes build/layout/kembias_core.mag and kembias_core.gds, and ``make picture`` renders doc/kembias_core_layout.png from that GDS. The picture shows drawn geometry only. Every count, unit size and MIM column is set in the tables at the top of the script, and the length of xrref, the width of xsinj and the finger count of xrc are one entry each there. Rref can grow by about 3 µm before its block meets the pair, and the device row has at least 5 µm to spare for a wider xsinj or more xrc fingers.
+kembias_core is drawn by layout/kembias_core.tcl, which calls the kit's Magic device generators and places and wires the cells they make. ``make layout`` writes kembias_core.mag, kembias_core.gds and the abstract view kembias_core.lef into build/layout/kembias_core/, and ``make picture`` renders doc/kembias_layout.png from the three blocks' GDS files. The picture shows drawn geometry only. Every count, unit size and MIM column is set in the tables at the top of the script, and the length of xrref, the width of xsinj and the finger count of xrc are one entry each there. Rref can grow by about 3 µm before its block meets the pair, and the device row has at least 5 µm to spare for a wider xsinj or more xrc fingers.
 
-The core is 464.9 µm wide and 520.6 µm high, 0.242 mm² (the figure kembias_core.area_um2 of ``signoff run signoff/kembias_core.toml``), against 0.475 mm² for the previous drawing. The MIM capacitors fill the upper 336 µm as one array. The devices stand below it in blocks, each wired inside by its own rails and straps, and a channel of metal2 tracks between the blocks and the array joins them. The script is about 1,000 lines, against a plan of under 600. Most of it is the blocks' own rails and dummies, the MIM plate bars and the channel table, and it is not yet shortened.
+The core is 464.9 µm wide and 521.5 µm high, 0.2424 mm² (the figure kembias_core.area_um2 of ``signoff run signoff/kembias_core.toml``), against 0.475 mm² for the previous drawing. The MIM capacitors fill the upper 336 µm as one array. The devices stand below it in blocks, each wired inside by its own rails and straps, and a channel of metal2 tracks between the blocks and the array joins them. The script is about 1,000 lines, against a plan of under 600. Most of it is the blocks' own rails and dummies, the MIM plate bars and the channel table, and it is not yet shortened.
 
 .. list-table::
    :header-rows: 1
@@ -256,27 +256,17 @@ The matched devices are arranged as follows.
    * - Level shifts xrlsr and xrls
      - seven 56.5 µm segments of xrlsr around one of xrls, with a dummy segment at both ends
    * - Other resistors
-     - straight segments with a dummy segment at both ends of each resistor: Rref one segment of 94.9 µm, Rg 14 of 90 µm, Rpc 6 of 90 µm, Rvc 2 of 85 µm and Rvf 3 of 70 µm
+     - straight segments with a dummy segment at both ends of each resistor: Rref one segment of 94.9 µm, Rg 14 of 90 µm, Rpc 6 of 90 µm, Rvc 2 of 85 µm, Rvf 3 of 70 µm and Rsf 6 of 85 µm
    * - MIM capacitors
-     - Cls and Clsr at the foot of the first two columns, Cdec next to them, then the two reserved columns, Cg in three columns, and Cd, Cpc and Cvc at the feet of their own columns. Cdec fills the columns above the small capacitors, the top of the second reserved column and four columns of its own.
+     - Cls and Clsr at the foot of the first two columns, Cdec next to them, then Csf in two columns, Cg in three columns, and Cd, Cpc and Cvc at the feet of their own columns. Cdec fills the columns above the small capacitors, the top of Csf's second column and four columns of its own.
 
-Each row of devices has horizontal metal2 rails at fixed heights, one a net, over the diffusion for sources and drains and over the gate contacts for gates, and every terminal takes a via straight up to its rail. Vertical metal3 straps join a net's rails and rise to the block's top edge. The channel has 13 tracks at 0.9 µm pitch, each holding one or more nets in ranges that do not overlap (the script's channel table), with metal3 drops from the blocks and from the array's pins. The pair and the device row lie under the other blocks, so their nets run on metal4 just above the pair and rise to the channel between the resistors and the reference block. Before it writes the cell, the script checks every rail, strap and via against the others for touching nets and for spacing.
+Each row of devices has horizontal metal2 rails at fixed heights, one a net, over the diffusion for sources and drains and over the gate contacts for gates, and every terminal takes a via straight up to its rail. Vertical metal3 straps join a net's rails and rise to the block's top edge. The channel has 14 tracks at 0.9 µm pitch, each holding one or more nets in ranges that do not overlap (the script's channel table), with metal3 drops from the blocks and from the array's pins. The pair and the device row lie under the other blocks, so their nets run on metal4 just above the pair and rise to the channel between the resistors and the reference block. Before it writes the cell, the script checks every rail, strap and via against the others for touching nets and for spacing.
 
 The MIM plates join along a column. Each capacitor's top plates leave at the foot of its first column through a metal4 bar under the array, and Cdec's pieces above the small capacitors join through a metal4 bar over the array. The bottom plates leave through 0.3 µm metal3 strips on the outer edge of each column to a bar of their net under the array, and the vss plates also meet in a bar over it.
 
 Guard rings are the generators' own. They abut within the PMOS array, the cascode rows, the pair and the resistor rows, and the native rows and the other devices keep rings of their own. A unit whose source is on the body net is tied to its ring in local interconnect, and the cascode rows' n-wells are tapped through the ring's own metal1 on the left. Dummy fingers at the ends of a device have all terminals on the net of the column beside them. Dummy strings have all their columns shorted and tied to vss, and dummy resistor segments have both heads on their ring, so every dummy drops out of the match. The generator limits a MIM to 30 µm a side without an error, so the script raises the limit for the 32 µm Cls.
 
-Room is kept for two later changes.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Change
-     - Room
-   * - RC on the level-shift sinks' gate line (nvd)
-     - the fourth and fifth MIM columns from the left, 18 empty unit sites (up to about 36 pF), over the vcas resistor block, and 14 µm beside Rvf in that block for a res_high_po of a few hundred µm in straight segments
-   * - xprep split into two common-centroid halves with a switch each
-     - the mirror array's table takes the two halves as two entries with drains of their own, and a spare rail height is free in every array row. The switches go in the cascode row right of xcrep, where about 190 µm is free.
+The sinks' gate filter (section Sinks' gate filter) fills the room that this floorplan kept for it. Rsf stands in the vcas resistor block beside Rvf, and Csf takes the fourth and fifth MIM columns over that block. Its output nvdf runs on a fourteenth channel track, for which the MIM array was raised by 0.9 µm. Room is still kept for one later change. xprep can be split into two common-centroid halves with a switch each. The mirror array's table takes the two halves as two entries with drains of their own, and a spare rail height is free in every array row. The switches go in the cascode row right of xcrep, where about 190 µm is free.
 
 Two halves of 50 fingers are 25 units each, an odd count, and only one group can take the centre site, so such a split needs halves of even unit count or units of one finger.
 
@@ -673,6 +663,97 @@ The stability_fvf_release row read 76.0° at fast on the fourth attempt and 62.8
      - 0.248, −136°
 
 Beyond the dominant pole the phase now falls 45° under −90° near 20 MHz, against about 45 MHz before. The pole that moved is at nf, the node between the two sections of the output follower's composite device. At a quarter of its current the native devices run in weak inversion, where gm does not grow with width, and the top section's fourfold fingers load nf with about four times the capacitance. With the top section back at 14 fingers and the bottom kept at 56, the margin at fast is 78.8° and stability_fvf 89.4° on the schematic. With the bottom section at 14 instead, it is 39.2°. The repair costs no current but is not made. The follower rows draw top and bottom fingers alternately on shared diffusion, so a smaller top section needs the rows redrawn, and the replica follower's top section must shrink with it to keep both followers at one current density, which would raise σ(gm) by about 3 % of itself (the model's shares of xfrt and xft grow from 2.0 to 7.9 % of the variance at tt). The row keeps 17.8° over its limit at fast.
+
+Drawn mirror and power-down blocks
+----------------------------------
+
+kembias_mirror (layout/kembias_mirror.tcl) is 221.35 µm by 131.82 µm. Rf is ten straight 126 µm segments of 0.69 µm res_high_po with abutting rings and a dummy segment at both ends, as tall as four MIM rows, and Cf is six columns of 4, 4, 4, 4, 4 and 2 units of 30 µm beside it. The bottom plates leave through the generator's own outer metal4 strip on each column to a metal4 vdd bar under the array, and the top plates rise to a metal4 vpf bar over it, both 0.6 µm clear of the generator's metal4 at the column ends. No metal3 comes near the capm, so the capm.11 errors of the core did not arise.
+
+kembias_pd (layout/kembias_pd.tcl) is 201.47 µm by 148.88 µm. The delay and detector resistors stand in a top band as rows of 100 µm segments of 0.35 µm res_high_po with a dummy at both ends (50 for xdelayres and 30 for xsenseres), joined head to head in metal1, beside the 10 µm sense MIM and the 3 by 3 array of 35 µm delay MIM units. The devices stand in one row under the band, with the clamps at the right end, where their pins leave the bottom edge. The bypass PMOS devices with their wells on vp and on ird each have a well of their own. Each 20 µm bypass PMOS is drawn as two single-finger 10 µm devices, which LVS merges.
+
+Each block has its own configuration of kind analog, with one row of the project's own at the five corners, from a testbench of the block extracted in the whole chain on schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Reason for the limit
+   * - mirror_filter (signoff/kembias_mirror.toml), attenuation of vp at vpf at 100 kHz, AC current injected into vp
+     - at least 30 dB
+     - the reference's share of the gate density stays a few percent at every corner, and the low passives at the fast corners leave the least margin
+   * - window (signoff/kembias_pd.toml), start window from pd's falling edge to the window's close
+     - 80 to 200 µs
+     - with ss models the mirror's gates and the LNA current settle within 1 % 62 µs (hot_slow) to 76 µs (slow) after release on the schematic, and Rf must come in after them. The close moves the LNA current by under 0.07 %, so it may come as late as the 200 µs of settle_pd.
+
+On the schematics the window is 111.8, 137.7, 92.0, 88.0 and 139.6 µs at tt, slow, fast, cold_fast and hot_slow. At ss, 0 C, 1.62 V with low passives it is 82.5 µs against a settling time of 63.8 µs. The extracted window is 6 to 9 % longer, because Magic puts 1.01 pF of wiring on the delay node, mostly metal4 over metal3 across the MIM plates in addition to the MIM device (4.6 % of 22 pF), and the 50 segments give 5.023 MΩ against 4.976 MΩ for one 5000 µm device (0.95 %). The rest, 1 to 3 %, is not traced. The mirror's attenuation on the extraction is about 0.2 dB above the schematic's, mostly from 1.78 pF of wiring between vpf and vdd in parallel with Cf.
+
+Traps met in drawing them:
+
+Pin pads under metal3's minimum area
+   The first vp and vss pin pads of the mirror, 0.4 µm squares of metal3, broke met3.6 in KLayout and Magic. Each is now a 0.4 µm wide metal3 strip up to the top of the resistor's ring.
+
+Cell names with a dot
+   Magic took generator cell names such as p_10_0.15_2 for file names. Dots in unit names are now written as p.
+
+Vias on the gate contacts
+   With botc 0 the generator moves the device down inside its ring, so vias placed at the ring's centre line met the gate contacts (42 m1.2, 14 m2.2 and 5 li.3 in KLayout). Each via and body tie now sits at its own column's centre.
+
+Alternating gate contacts
+   At l = 0.15 µm the generator puts the gate contacts of alternate fingers at the top and the bottom whatever botc says, so a two-finger bypass PMOS left its second gate floating (LVS: 17 PMOS against 15). Each is now two single-finger devices.
+
+MIM array plates
+   The generator's 3 by 3 MIM array joins plates only within a column. A metal4 bar under the array joins the top plates and one over it the bottom plates, each 0.3 µm clear of the other plate's stubs.
+
+Wire estimates in the schematic
+   LVS refuses ideal elements, so the cw_ capacitors of kembias_pd.spice failed the match. The drawn block's extraction replaces them, and they are removed.
+
+Sinks' gate filter
+------------------
+
+The vcas diode xdvc also biases the level-shift sinks xnls and xnlsr. Its noise voltage on nvd became a current in the output sink, which the output follower turned into gate voltage, and the model put 35 to 45 % of the 100 kHz gate density there. Rsf (res_high_po, 0.35 µm by 510 µm, about 460 kΩ) and Csf (18 MIM units, about 33 pF) now filter the sinks' gate line nvdf, with a corner near 10 kHz. Because nvdf draws no current, Rsf moves no operating point, and gm at tt, slow and cold_fast is unchanged to the last printed digit on the schematic. A 2 µm nfet in kembias_pd shorts Rsf while the start window is open, as the bypasses do Rf and Rg, so the sinks' gates follow the diode at turn-on. nvd stays under 0.8 V, so an nfet alone is on at 1.62 V, and both ends of Rsf sit at one voltage when it opens.
+
+The table gives the noise_lf testbench on the schematic before and after the filter (``signoff sim signoff/kembias.toml noise_lf --corner CORNER --schematic``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - cold_fast
+     - hot_slow
+   * - drain noise before (%)
+     - 0.0164
+     - 0.0170
+     - 0.0140
+     - 0.0182
+     - 0.0149
+   * - drain noise after (%)
+     - 0.0135
+     - 0.0134
+     - 0.0120
+     - 0.0158
+     - 0.0117
+   * - gate density at 100 kHz before (nV/√Hz)
+     - 12.42
+     - 11.95
+     - 13.50
+     - 12.87
+     - 12.51
+   * - gate density at 100 kHz after (nV/√Hz)
+     - 9.52
+     - 8.79
+     - 10.92
+     - 10.42
+     - 9.29
+
+The worst corner stays at 0.0158 %, above the 0.012 to 0.013 % that removing both shares was expected to leave. In the band from 10 kHz to 1 MHz the replica's flicker noise (32 % of the power at tt and 42 % at cold_fast) and Rg's thermal noise (26 and 22 %) still dominate, because the lower end of the band lies only 1.5 to 5 times above the corner of Rg and Cg. The output sink's own noise is 16 % at tt and 9 % at cold_fast, the diode's, which still reaches vcas, 4 and 6 %, and Rsf's own 1.5 and 1.1 % (device contributions of the same noise_lf runs).
+
+The sinks were also tried at twice their length with the same W/L (xnls 8 µm by 8 µm, xnlsr 3.42 µm by 8 µm), which cuts their flicker noise by four. Drain noise fell only from 0.0135 to 0.0131 % at tt and from 0.0158 to 0.0155 % at cold_fast, because 56 to 62 % of the output sink's noise in the band is thermal, and gm at tt fell from 24.62 to 24.58 mS because the longer sinks no longer copy the diode exactly. The sinks keep their size. With the diode at twice its length as well, gm at tt fell to 24.51 mS against gm_typical's lower bound of 24.5 mS. Halving Rg with Cg doubled, and a quieter output follower, would each take more of the remaining density, but every MIM site of the core is now used, so neither is taken.
+
+The planted fault rg_bypass_on.patch moves drain noise to 0.0487, 0.0524, 0.0372, 0.0508 and 0.0459 % at the five corners on the schematic with the filter in place, so it fails drain_noise at slow and cold_fast by 5 and 1.5 % only. The gate density at 100 kHz, which it moves from about 10 to 51 to 58 nV/√Hz, is the gate_noise row of the project's own (at most 15 nV/√Hz), and the fault is aimed at both rows.
 
 Planted faults
 --------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The kembias architecture was reviewed before design work by reviewers who had only the specification and that document. They worked concrete cases by hand against the kit's model files and ran no simulation. A second reading of the architecture added the last two rows. Each row below gives the failing case, its severity, the fix taken, and the run that covers it. The covering rows run in ``signoff run signoff/kembias.toml`` at tt, slow, fast, cold_fast and hot_slow, and the device margins in ``signoff run signoff/kembias_headroom.toml``. The review of the first cut added the next five rows, the review of the drawn core with the model the next three, and the review of the work on gm over mismatch the last five.
+The kembias architecture was reviewed before design work by reviewers who had only the specification and that document. They worked concrete cases by hand against the kit's model files and ran no simulation. A second reading of the architecture added the last two rows. Each row below gives the failing case, its severity, the fix taken, and the run that covers it. The covering rows run in ``signoff run signoff/kembias.toml`` at tt, slow, fast, cold_fast and hot_slow, and the device margins in ``signoff run signoff/kembias_headroom.toml``. The review of the first cut added the next five rows, the review of the drawn core with the model the next three, the review of the work on gm over mismatch the next five, and the review of the drawn chain the last two.
 
 .. list-table::
    :header-rows: 1
@@ -95,3 +95,11 @@ The kembias architecture was reviewed before design work by reviewers who had on
      - risk to settle_ramp and settle_pd at a crossing
      - The delay capacitor is nine plates, about 1.5 times the six-plate window.
      - settle_ramp and settle_pd rows, and the crossing runs of doc/crossings.rst
+   * - A filter on the sinks' gate line takes only the vcas diode's share, the path through the output sink, out of the 100 kHz gate density. The replica's flicker noise, Rg, the sinks' own noise and the output follower stay, so drain noise falls from 0.0182 to 0.0158 % at cold_fast (schematic) and not under the 0.012 % that removing the diode's and the sinks' shares was expected to give.
+     - noise margin only
+     - Rsf and Csf (about 460 kΩ and 33 pF) filter nvdf, bypassed by the start window. Longer sinks at the same W/L took only 3 % more and moved gm at tt toward gm_typical's lower bound, so the sinks keep their size. Halving Rg with twice Cg needs 40 pF of MIM that the core has no room for. The figures before and after are in the design notes (Sinks' gate filter).
+     - drain_noise row, gate_noise row, share_vcas_diode_pct and share_sinks_filter_pct of the model testbench
+   * - Each later change to the circuit redraws the core. A core script that is not changed with it fails LVS against the new schematic, and a LEF view written once goes stale against the block it describes.
+     - blocks the sign-off of the drawn core
+     - ``make layout`` draws every block from its script and writes its LEF view from the drawn cell in the same step, and nothing built is committed. The sinks' filter was drawn into the core with its schematic, and the core's configuration checks DRC, LVS and the LEF view on every run.
+     - signoff/kembias_core.toml (drc, lvs, lef) in every CI run, and the same checks in signoff/kembias_mirror.toml and signoff/kembias_pd.toml

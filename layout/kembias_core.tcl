@@ -1,4 +1,4 @@
-# run by make layout from build/layout
+# run by make layout from build/layout/kembias_core
 
 # pmos mirror and output array: name, fingers, drain, gate; two fingers share a drain
 set pmos_device sky130_fd_pr__pfet_01v8_lvt
@@ -46,8 +46,8 @@ set follower_rows {
 
 # other devices: name, device, w, l, fingers, source, gate, drain
 set devices {
-    xnls  sky130_fd_pr__nfet_01v8     4    4    3 vss  nvd  sl
-    xnlsr sky130_fd_pr__nfet_01v8     1.71 4    1 vss  nvd  slr
+    xnls  sky130_fd_pr__nfet_01v8     4    4    3 vss  nvdf sl
+    xnlsr sky130_fd_pr__nfet_01v8     1.71 4    1 vss  nvdf slr
     xdvc  sky130_fd_pr__nfet_01v8     4    4    1 vss  nvd  nvd
     xsr   sky130_fd_pr__nfet_01v8     2    0.15 1 vss  slr  ng
     xs    sky130_fd_pr__nfet_01v8     2    0.15 7 vss  sg   nout
@@ -66,6 +66,7 @@ set resistors {
     xrg   0.69 1260 14 ird vgf
     xrvc  0.69 170  2  ivc nvd
     xrvf  0.69 210  3  ivc vcas
+    xrsf  0.35 510  6  nvd nvdf
     xrpc  0.35 540  6  vpc vpcf
     xrgr  2.85 3    1  ird fg
     xrgs  2.85 3    1  sl  sg
@@ -84,20 +85,20 @@ set capacitors {
     xcg   22 30 vgf   vss
     xcd   8  30 ird   vss
     xcvc  3  30 vcas  vss
+    xcsf  18 30 nvdf  vss
     xcpc  1  30 vpcf  vdd
     xcls  1  32 ifb   sl
     xclsr 1  13 ifr   slr
 }
 
 # mim columns from the left, each from its foot
-# the reserve sites stay empty for the mim of a later rc on the sinks' gate line
 set mim_rows 10
 set mim_plan {
     {xcls 1 xcdec 9}
     {xclsr 1 xcdec 9}
     {xcdec 10}
-    {reserve 10}
-    {reserve 8 xcdec 2}
+    {xcsf 10}
+    {xcsf 8 xcdec 2}
     {xcg 10}
     {xcg 10}
     {xcg 2 xcdec 8}
@@ -112,7 +113,7 @@ set mim_plan {
 # strap lanes of the reference block
 set reference_straps {pfb 1 pfr 2 vdd 3 vpcf 4 ird 5 vn 6 vpc 7 pa 9 pb 10 prep 11 vp 13 ivc 15 vdd 17 vpf 19 vdd 29}
 
-set ports {vdd vss vp vpc vn vsu vpf ird ifb ifr ivc vgf vbias vcas}
+set ports {vdd vss vp vpc vn vsu vpf ird ifb ifr ivc vgf vbias vcas nvd nvdf}
 set supplies {vdd vss}
 
 
@@ -657,7 +658,7 @@ proc follower_block {} {
     cascode xcfb $xb $yc top 1
 
     # shunt row
-    set slots {vss -0.5 slr 0.5 ng 0.5 sl 0.5 nvd 0.5 nout 0.5}
+    set slots {vss -0.5 slr 0.5 ng 0.5 sl 0.5 nvd 0.5 nvdf 0.5 nout 0.5}
     lassign [bounds [info_of $cell bottom]] a b c d
     set yd [expr {$ys + $b - [i 5]}]
     set x [expr {$x0 - [info_of $cell pitch] / 2}]
@@ -677,7 +678,8 @@ proc follower_block {} {
             nvd [expr {[column_x [member_cell xdvc] $at(xdvc) 1] - [i 1.5]}] \
             vss [expr {[column_x [member_cell xnls] $at(xnls) 0] - [i 1]}] \
             ng/xsr [column_x [member_cell xsr] $at(xsr) 1] slr/xsr [expr {$at(xsr) - [i 0.9]}] \
-            slr/xnlsr [column_x [member_cell xnlsr] $at(xnlsr) 1] nvd/xnlsr [expr {$at(xnlsr) - [i 0.5]}] \
+            slr/xnlsr [column_x [member_cell xnlsr] $at(xnlsr) 1] nvdf/xnlsr [expr {$at(xnlsr) - [i 0.5]}] \
+            nvdf [expr {[column_x [member_cell xnls] $at(xnls) 0] + [i 1]}] \
             vbias [expr {[lindex $head(xriso) 1 0] + [i 0.8]}] ird [expr {[lindex $head(xrgr) 0 0] + [i 1.2]}]] {
         riser follower $net $x $high
     }
@@ -907,8 +909,7 @@ mim_block
 member_block devices {xrep xrc xdump xsinj xpc xsup}
 resistor_block resistors {xrref xrg xrpc}
 
-# the room beside xrvf is for the resistor of a later rc on the sinks' gate line
-resistor_block vcas_resistors {xrvc xrvf 14}
+resistor_block vcas_resistors {xrvc xrvf xrsf}
 
 # floorplan: left edge, and bottom or top edge, in um
 set floorplan {
@@ -918,7 +919,7 @@ set floorplan {
     resistors      131.4 172.4 top
     pair           0     0     bottom
     devices        158   0     bottom
-    mim            0     185   bottom
+    mim            0     185.9 bottom
 }
 foreach {name x y edge} $floorplan {
     lassign [cell_extent $name] a b c d
@@ -976,6 +977,7 @@ set channel {
     {vdd}
     {ird}
     {vcas}
+    {nvdf}
 }
 foreach track $channel k [lsearch -all $channel *] {
     set y [i [expr {173.3 + 0.9 * $k}]]

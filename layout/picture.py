@@ -1,6 +1,7 @@
-"""Generates doc/kembias_core_layout.png from the GDS that make layout writes.
+"""Generates doc/kembias_layout.png from the GDS files that make layout writes.
 
 Run by make picture with the Python that carries KLayout's module ($PYTHON_EXE).
+The three drawn blocks are placed side by side at their own scale, bottoms aligned.
 """
 
 import os
@@ -9,9 +10,12 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-GDS = "build/layout/kembias_core.gds"
-PNG = "doc/kembias_core_layout.png"
-WIDTH = 900
+BLOCKS = ["kembias_core", "kembias_mirror", "kembias_pd"]
+GDS = "build/layout/{0}/{0}.gds"
+MERGED = "build/layout/kembias_blocks.gds"
+PNG = "doc/kembias_layout.png"
+WIDTH = 1100
+GAP_UM = 25
 
 # drawing layers shown, by GDS layer and datatype; implants and markers are left out
 SHOWN = {
@@ -27,13 +31,35 @@ SHOWN = {
 }
 
 
+def merge(paths, target):
+    """One layout with each block's top cell placed left to right."""
+    merged = db.Layout()
+    merged.dbu = 0.001
+    top = merged.create_cell("kembias_blocks")
+    x = 0.0
+    for path in paths:
+        source = db.Layout()
+        source.read(path)
+        cell = merged.create_cell(source.top_cell().name)
+        cell.copy_tree(source.top_cell())
+        box = cell.dbbox()
+        shift = db.DCplxTrans(1, 0, False, x - box.left, -box.bottom)
+        top.insert(db.DCellInstArray(cell.cell_index(), shift))
+        x += box.width() + GAP_UM
+    merged.write(target)
+    return merged
+
+
 def main():
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    if not os.path.exists(GDS):
-        sys.exit(f"missing {GDS}: run make layout first")
+    paths = [GDS.format(block) for block in BLOCKS]
+    for path in paths:
+        if not os.path.exists(path):
+            sys.exit(f"missing {path}: run make layout first")
+    merge(paths, MERGED)
 
     view = lay.LayoutView()
-    view.load_layout(GDS, True)
+    view.load_layout(MERGED, True)
     view.load_layer_props(os.path.join(pdk, "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
     view.max_hier()
 

@@ -118,10 +118,11 @@ SOURCES = {
     "power-down switches": ["xpd.xbypassvpn", "xpd.xbypassvpp", "xpd.xbypassirdn",
                             "xpd.xbypassirdp", "xpd.xclampvp", "xpd.xclampvn", "xpd.xclampvsu",
                             "xpd.xclampird", "xpd.xclampifb", "xpd.xclampvbias",
-                            "xpd.xclampvcas"],
+                            "xpd.xclampvcas", "xpd.xbypassnvd"],
+    "sinks' filter": ["xcore.xbuf.xrsf"],
 }
 
-# the vcas diode reaches the gate through the sinks that it biases
+# the vcas diode reaches the gate through the sinks that it biases, over their gate filter
 DIODE = "xcore.xbuf.xdvc"
 SINK_PATHS = {"output sink": "xcore.xbuf.xnls", "replica sink": "xcore.xbuf.xnlsr"}
 
@@ -697,6 +698,9 @@ class Corner:
     def terminals(self, path):
         return noise_terminals(*self.devices[path][1:3])
 
+    def sink_gate(self, path):
+        return self.devices[path][2][1]
+
     # operating point on the schematics
 
     def run_schematic(self):
@@ -776,9 +780,11 @@ class Corner:
             control += [f"noise v({output}) vport lin 1 {RF_HZ:g} {RF_HZ:g} 1", "setplot noise1",
                         f"write {key}.raw {tests}", "destroy all"]
         control.append("alter vport ac = 0")
+        gates = sorted({self.sink_gate(sink) for sink in SINK_PATHS.values()})
+        sink_gates = " ".join(f"v({extracted_net(net)})" for net in gates)
         for index, (node, frequency) in enumerate(injected):
             control += [f"alter iinject{index} ac = 1", f"ac lin 1 {frequency:g} {frequency:g}",
-                        f"write inject{index}.raw v({GATE}) v({extracted_net(node)})",
+                        f"write inject{index}.raw v({GATE}) v({extracted_net(node)}) {sink_gates}",
                         f"alter iinject{index} ac = 0", "destroy all"]
         deck = write_deck(self.folder, "chain.sp", "kembias model: the chain with its lna",
                           [self.header, self.netlist, TOP, FIXTURE], body, control)
@@ -798,6 +804,7 @@ class Corner:
             data = measure.read_raw(os.path.join(self.folder, f"inject{index}.raw"))
             self.injected[node] = {"gate": complex(data[GATE][0]),
                                    "self": complex(data[extracted_net(node)][0])}
+            self.injected[node].update({net: complex(data[extracted_net(net)][0]) for net in gates})
 
     def gain(self, pair, key):
         """G of a current between the pair's nets: at the gate over the sweep ("gate"), or at
@@ -895,19 +902,18 @@ class Corner:
     def diode_paths(self):
         """In-phase shares of the vcas diode's gate noise through each sink and the rest.
 
-        The diode's noise current moves its node by Z_self; each sink turns that into a
-        current of gm times it drawn from its drain, which reaches the gate through Z_gate
-        of the drain node.
+        The diode's noise current moves each sink's gate by the transfer from its node; each
+        sink turns that into a current of gm times it drawn from its drain, which reaches the
+        gate through Z_gate of the drain node.
         """
         node, ground = self.terminals(DIODE)
         if ground != "0":
             raise ModelError("the vcas diode does not return to vss")
-        node_voltage = -self.injected[node]["self"]
         total = -self.injected[node]["gate"]
         parts = {}
         for label, sink in SINK_PATHS.items():
             drain = self.terminals(sink)[0]
-            drawn = self.sink_transconductance[sink] * node_voltage
+            drawn = self.sink_transconductance[sink] * -self.injected[node][self.sink_gate(sink)]
             parts[label] = -drawn * self.injected[drain]["gate"]
         parts["vcas and the rest"] = total - sum(parts.values())
         return in_phase_shares(parts, total)
