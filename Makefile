@@ -27,7 +27,7 @@ tests:
 # every drawn block has its own folder, because magic reads an existing cell
 # instead of drawing it, and the blocks' generators may give cells one name.
 # each folder starts empty. layout/abstract.tcl then writes the block's LEF view
-DRAWN := $(filter-out abstract,$(basename $(notdir $(wildcard layout/*.tcl))))
+DRAWN := $(filter-out abstract shapes,$(basename $(notdir $(wildcard layout/*.tcl))))
 
 layout:
 	rm -rf build/layout

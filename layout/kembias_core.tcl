@@ -117,19 +117,7 @@ set ports {vdd vss vp vpc vn vsu vpf ird ifb ifr ivc vgf vbias vcas nvd nvdf}
 set supplies {vdd vss}
 
 
-# internal units are 5 nm
-proc i {um} { return [expr {int(round($um * 200.0))}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
-    paint $layer
-}
-
-proc square {layer x y half} { rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] }
-
-proc via1 {x y} { square metal1 $x $y 36; square metal2 $x $y 36; square via1 $x $y 26 }
-proc via2 {x y} { square metal2 $x $y 40; square metal3 $x $y 40; square via2 $x $y 28 }
-proc via3 {x y} { square metal3 $x $y 50; square metal4 $x $y 50; square via3 $x $y 32 }
+source [file join [file dirname [file normalize [info script]]] shapes.tcl]
 
 # paint that the clash check sees
 proc shape {layer net x1 y1 x2 y2} {
@@ -138,38 +126,11 @@ proc shape {layer net x1 y1 x2 y2} {
     lappend straps [list $layer $net [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
 }
 
-proc bounds {rects} {
-    foreach k {0 1 2 3} f {min min max max} { lappend out [tcl::mathfunc::$f {*}[lmap r $rects { lindex $r $k }]] }
-    return $out
-}
 
-
-# unit cells from the kit's generators
-
-proc unit {name device parameters} {
-    global cells
-    if {[info exists cells($name)]} { return $name }
-    cellname create $name
-    pushstack $name
-    sky130::${device}_draw [sky130::${device}_check [dict merge [sky130::${device}_defaults] $parameters]]
-    save $name
-    popstack
-    set cells($name) [read_cell $name]
-    return $name
-}
-
-# the generators give no terminal positions, so they are read back from the saved cell
+# columns, plates, ring and contacts of a saved cell
+set cell_reader read_cell
 proc read_cell {name} {
-    set file [open $name.mag]
-    set layer ""
-    set layers [dict create]
-    while {[gets $file line] >= 0} {
-        regexp {^<< (\S+) >>} $line -> layer
-        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
-            dict lappend layers $layer [list $a $b $c $d]
-        }
-    }
-    close $file
+    set layers [saved_layers $name]
     set info [dict create columns {} top {} bottom {} bare 1 ring {-1e9 1e9}]
     set all {}
     dict for {layer rects} $layers {
@@ -208,10 +169,6 @@ proc info_of {cell key} { return [dict get $::cells($cell) $key] }
 proc width_of {cell} { return [expr {[lindex [info_of $cell extent] 2] - [lindex [info_of $cell extent] 0]}] }
 proc column_x {cell x k} { return [expr {$x + ([lindex [info_of $cell columns] $k 0] + [lindex [info_of $cell columns] $k 2]) / 2}] }
 
-proc place {cell x y} {
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent $x $y
-}
 
 # cells with abutting rings
 proc abut {cells x} {

@@ -11,46 +11,7 @@ set side 30
 set gap 2
 
 
-# internal units are 5 nm
-proc i {um} { return [expr {int(round($um * 200.0))}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
-    paint $layer
-}
-
-proc square {layer x y half} { rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] }
-
-proc via1 {x y} { square metal1 $x $y 36; square metal2 $x $y 36; square via1 $x $y 26 }
-proc via2 {x y} { square metal2 $x $y 40; square metal3 $x $y 40; square via2 $x $y 28 }
-proc via3 {x y} { square metal3 $x $y 50; square metal4 $x $y 50; square via3 $x $y 32 }
-
-proc bounds {rects} {
-    foreach k {0 1 2 3} f {min min max max} { lappend out [tcl::mathfunc::$f {*}[lmap r $rects { lindex $r $k }]] }
-    return $out
-}
-
-
-# unit cells from the kit's generators
-# the generators give no terminal positions, so each layer's rectangles are read back from the saved cell
-proc unit {name device parameters} {
-    global cells
-    cellname create $name
-    pushstack $name
-    sky130::${device}_draw [sky130::${device}_check [dict merge [sky130::${device}_defaults] $parameters]]
-    save $name
-    popstack
-    set file [open $name.mag]
-    set layer ""
-    set layers [dict create]
-    while {[gets $file line] >= 0} {
-        regexp {^<< (\S+) >>} $line -> layer
-        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} { dict lappend layers $layer [list $a $b $c $d] }
-    }
-    close $file
-    set cells($name) $layers
-    return $name
-}
+source [file join [file dirname [file normalize [info script]]] shapes.tcl]
 
 proc layer_of {cell layer} { return [dict get $::cells($cell) $layer] }
 
@@ -62,10 +23,6 @@ proc riser {x y} {
     return [list $x [expr {$edge - 40}] metal3]
 }
 
-proc place {cell x y} {
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent $x $y
-}
 
 
 snap internal

@@ -57,13 +57,7 @@ set resistors {
 set ports {vdd vss pd vp vpf vn vsu ird vgf ifb vbias vcas nvd nvdf}
 
 
-# internal units are 5 nm
-proc i {um} { return [expr {int(round($um * 200.0))}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
-    paint $layer
-}
+source [file join [file dirname [file normalize [info script]]] shapes.tcl]
 
 # via pads take the extra enclosure on the vertical sides only, so neighbouring columns 0.44 um apart keep their spacing
 proc via1 {x y} {
@@ -76,37 +70,7 @@ proc via2 {x y} {
     rect metal3 [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$y + 40}]
     rect via2 [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
 }
-proc via3 {x y} {
-    rect metal3 [expr {$x - 50}] [expr {$y - 50}] [expr {$x + 50}] [expr {$y + 50}]
-    rect metal4 [expr {$x - 50}] [expr {$y - 50}] [expr {$x + 50}] [expr {$y + 50}]
-    rect via3 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
-}
 
-proc bounds {rects} {
-    foreach k {0 1 2 3} f {min min max max} { lappend out [tcl::mathfunc::$f {*}[lmap r $rects { lindex $r $k }]] }
-    return $out
-}
-
-
-# unit cells from the kit's generators, with their shapes read back from the saved cell
-proc unit {name device parameters} {
-    global cells
-    if {[info exists cells($name)]} { return $name }
-    cellname create $name
-    pushstack $name
-    sky130::${device}_draw [sky130::${device}_check [dict merge [sky130::${device}_defaults] $parameters]]
-    save $name
-    popstack
-    set file [open $name.mag]
-    set layers [dict create]
-    while {[gets $file line] >= 0} {
-        regexp {^<< (\S+) >>} $line -> layer
-        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} { dict lappend layers $layer [list $a $b $c $d] }
-    }
-    close $file
-    set cells($name) $layers
-    return $name
-}
 
 proc shapes {cell layer} { return [lsort -integer -index 0 [dict get $::cells($cell) $layer]] }
 proc has {cell layer} { return [dict exists $::cells($cell) $layer] }
@@ -118,10 +82,6 @@ proc ring {cell} {
     return [list [expr {$a + 17}] [expr {$c - 17}] [expr {$b + 17}] [expr {$d - 17}]]
 }
 
-proc place {cell x y} {
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent $x $y
-}
 
 
 snap internal
