@@ -340,7 +340,7 @@ def source_line():
     commit, changes = source_state()
     local = ", with local changes to the circuit or testbenches," if changes else ""
     return (f"The figures below come from ``make crossings`` at commit {commit}{local} without mismatch, "
-            f"on the extracted kembias_core with kembias_mirror and kembias_pd on their schematics. "
+            f"on the extracted kembias_core, kembias_mirror and kembias_pd. "
             f"The saturation margin comes from the schematic, because the extraction renames every device.")
 
 

@@ -29,7 +29,7 @@ CONFIG = crossings.CONFIG
 WORK = "build/datasheet"
 DOC = "doc/figures.rst"
 COMMAND = "make plots"
-EXTRACTED = "extracted kembias_core, with kembias_mirror and kembias_pd on their schematics"
+EXTRACTED = "extracted kembias_core, kembias_mirror and kembias_pd"
 
 # the locked corners, named as in the locked limits
 LOCKED = [

@@ -6,6 +6,11 @@
 * to 0.2 % from the point that gmin stepping reaches, so it is converged a hundred times tighter
 .option reltol=1e-5
 
+* where newton's iteration fails from these guesses (the pair strings' inner nodes at ss and
+* 0 c), two fixed gmin steps, then source stepping, reach the point that dynamic gmin stepping
+* reaches in a third to four fifths of its time
+.option gminsteps=2
+
 * reference and mirror
 .nodeset v(xdut.vn)=0.804 v(xdut.vsu)=0.011
 .nodeset v(xdut.vp)={vdd-0.663} v(xdut.vpf)={vdd-0.663} v(xdut.vpc)={vdd-0.788}
