@@ -1,7 +1,7 @@
 kembias datasheet
 =================
 
-kembias is the gate-bias generator for the common-source device M1 of a 2.4 GHz receive LNA in SKY130, for the radio of a wearable medical patch. It holds M1's transconductance (gm) within 25 % of its typical 24.6 mS over process, supply and temperature without trim, and the noise of its own devices adds under 2e-5 dB to the LNA's noise figure (extracted core, ``signoff run signoff/kembias.toml``). Over mismatch, the 30 fixed-seed samples at every corner stay within the window, and the project's own σ(gm) row is still missed at tt and slow (see Unmet rows and caveats).
+kembias is the gate-bias generator for the common-source device M1 of a 2.4 GHz receive LNA in SKY130, for the radio of a wearable medical patch. It holds M1's transconductance (gm) within 25 % of its typical 24.6 mS over process, supply and temperature without trim, and the noise of its own devices adds under 2e-5 dB to the LNA's noise figure (extracted blocks, ``signoff run signoff/kembias.toml``). Over mismatch, the 30 fixed-seed samples at every corner stay within the window, and the project's own σ(gm) row is still missed at tt and slow (see Unmet rows and caveats).
 
 The bias is active and has a low output impedance. A replica of M1, four of its 5 µm by 0.15 µm fingers under an eight-finger cascode, is held at a copy of the reference current by a small flipped-voltage follower (FVF) in a loop. The loop node is filtered by Rg and Cg and drives an output FVF, a scaled copy of the replica's follower, at the cold end of the LNA's bias choke through Riso, with Cdec to ground. The followers' level-shift sinks take their gate from the vcas generator's diode through a third filter, Rsf and Csf. The current comes from a self-biased constant-gm beta multiplier on res_high_po, so M1's gm follows the reference resistor, and it reaches the replica and the followers through a cascoded PMOS mirror whose gate line is filtered by Rf and Cf. A start window in the power-down block bypasses the filters during power-up and after power-down release.
 
@@ -125,16 +125,16 @@ Each figure below names the run that made it and says whether it comes from the 
 Supply current and power-down
 -----------------------------
 
-The own current, the LNA excluded, is 298.6 µA at tt on the extracted core (current row, ramp testbench, averaged over the last 20 µs of a 400 µs transient). With pd asserted from power-up, the pdcurrent testbench averages the own and the LNA current over 200 to 300 µs of a transient at each corner. Both are reported in the pd_current and pd_lna_current rows above. The clamps hold vp to vdd and vn, vsu, ird, ifb, vbias and vcas to vss, so the LNA carries under 1 nA. kembias itself draws 0.52 to 1.55 µA with pd asserted. On the schematic at tt, about 0.55 µA of its 0.86 µA is the start-up pull-up feeding the clamped vsu and about 0.30 µA the supply detector of the start window. The drawn core's area is given under the electrical characteristics.
+The own current, the LNA excluded, is 298.6 µA at tt on the extracted blocks (current row, ramp testbench, averaged over the last 20 µs of a 400 µs transient). With pd asserted from power-up, the pdcurrent testbench averages the own and the LNA current over 200 to 300 µs of a transient at each corner. Both are reported in the pd_current and pd_lna_current rows above. The clamps hold vp to vdd and vn, vsu, ird, ifb, vbias and vcas to vss, so the LNA carries under 1 nA. kembias itself draws 0.52 to 1.55 µA with pd asserted. On the schematic at tt, about 0.55 µA of its 0.86 µA is the start-up pull-up feeding the clamped vsu and about 0.30 µA the supply detector of the start window. The areas of the drawn blocks are given under the electrical characteristics.
 
 Noise path
 ----------
 
-At 100 kHz the choke is a short, so the LNA gate sees the cold end's noise directly. The model splits the bias chain's density there, 11.9 to 13.3 nV/√Hz over the corners, into named sources (model testbench of ``signoff run signoff/kembias.toml``, table above). The vcas generator's diode gives 35 to 45 % of the power, and 97 to 99 % of that takes one path: the diode also biases the level-shift sinks, and the output follower turns the output sink's current noise into gate voltage. The sinks themselves give 14 to 19 %, Rg 13 to 26 %, the output follower 9 to 12 %, the mirror 5 to 6 %, the replica loop 4 to 13 % and the reference under 1 %. The replica's own flicker noise, which alone would exceed the drain-noise limit, and the reference's are filtered by Rg·Cg and Rf·Cf, whose corners lie between 4 and 7 kHz, so what remains at the gate is the output stage's own noise.
+At 100 kHz the choke is a short, so the LNA gate sees the cold end's noise directly. The model splits the bias chain's density there, 8.7 to 10.6 nV/√Hz over the corners, into named sources (model testbench of ``signoff run signoff/kembias.toml``, extracted blocks, table above). Rg gives 24 to 41 % of the power, the level-shift sinks' own noise 21 to 35 %, the output follower 15 to 23 %, the replica loop 7 to 20 %, the mirror 2 to 5 %, Rsf 2 to 3 %, the reference 1 to 2 % and the vcas diode under 0.6 %. The replica's own flicker noise, which alone would exceed the drain-noise limit, and the reference's are filtered by Rg·Cg and Rf·Cf, whose corners lie between 4 and 7 kHz, and the vcas diode's by Rsf·Csf, whose corner is near 10 kHz, so what remains at the gate is the output stage's own noise and Rg's.
 
-Headroom at 1.8 V sets that output stage. At 1.62 V the replica node must stay 0.3 V under vdd for the cascoded PMOS output, so the followers are native devices whose VGS stacks on the replica's, the filters are passive, and the shunt devices need level shifts pulled by long-channel sinks from the vcas diode. Those sinks and the diode are the largest sources. An RC on the sinks' gate line would remove most of both shares, and is the repair if a noise row ever needs it. The drain-noise row, integrated from 10 kHz to 1 MHz, is at most 0.018 % against 0.05 % (extracted core).
+Headroom at 1.8 V sets that output stage. At 1.62 V the replica node must stay 0.3 V under vdd for the cascoded PMOS output, so the followers are native devices whose VGS stacks on the replica's, the filters are passive, and the shunt devices need level shifts pulled by long-channel sinks. The sinks take their gate from the vcas diode through Rsf and Csf, which keeps the diode's noise, 35 to 45 % of the density without the filter, off their gates. The drain-noise row, integrated from 10 kHz to 1 MHz, is at most 0.0153 % against 0.05 % (extracted blocks), and was 0.018 % without the filter. In that band the replica's flicker noise and Rg's noise dominate, because the band's lower end lies close to the corner of Rg and Cg (design notes, Sinks' gate filter). The gate_noise row of the project's own holds the density at 100 kHz at most 15 nV/√Hz.
 
-At 2.4 GHz the choke is about 330 Ω and Cdec shorts its cold end (0.43 Ω at 155 pF), so the chain's noise current into the gate is the cold end's noise voltage divided by the choke, and Cdec sets that voltage. The model's budget (table above) gives 6.0e-6 dB through the gate at the design's Cdec and 5.1e-4 dB at 10 pF at tt, both far under the 0.15 dB limit. The choke's own loss dominates the added noise figure (nf_choke, 0.076 to 0.090 dB at Q 15, extracted core), and the LNA's noise figure with a noiseless bias moves from about 2.7 dB at Q 5 to 2.3 dB at Q 30. The noise_rf testbench's 1.6e-5 to 1.9e-5 dB on the extracted core also counts the path through vcas and M2's gate. The model gives 4.2e-6 to 9.2e-6 dB through the gate and 1.4e-5 to 1.8e-5 dB on every path (nf_added_db and nf_added_output_db), so the path through vcas carries 43 to 72 % of the little that the chain adds.
+At 2.4 GHz the choke is about 330 Ω and Cdec shorts its cold end (0.43 Ω at 155 pF), so the chain's noise current into the gate is the cold end's noise voltage divided by the choke, and Cdec sets that voltage. The model's budget (table above) gives 5.9e-6 dB through the gate at the design's Cdec and 5.1e-4 dB at 10 pF at tt, both far under the 0.15 dB limit. The choke's own loss dominates the added noise figure (nf_choke, 0.076 to 0.090 dB at Q 15, extracted blocks), and the LNA's noise figure with a noiseless bias moves from about 2.7 dB at Q 5 to 2.3 dB at Q 30. The noise_rf testbench's 1.6e-5 to 1.9e-5 dB on the extracted blocks also counts the path through vcas and M2's gate. The model gives 4.2e-6 to 9.2e-6 dB through the gate and 1.4e-5 to 1.8e-5 dB on every path (nf_added_db and nf_added_output_db), so the path through vcas carries 43 to 72 % of the little that the chain adds.
 
 Note that the kit's poly resistors carry no flicker noise, so the noise rows and the model leave out any 1/f noise of Rg, Rf, Rvc and the level-shift resistors.
 
@@ -143,16 +143,42 @@ gm over corners and mismatch
 
 The model's breakdown (table above, model testbench) moves one factor at a time from tt on the extracted chain. The resistors and capacitors dominate, −11.1 % at the high corners and +15.4 % at the low ones, because gm follows Rref to about the power −0.9. The MOS models, the temperature and the supply each move gm by 0.2 to 2.8 %, and at the ff corners the MOS models pull it down by 2.8 % against the resistors. The interaction of the four is under 2 %. gm against temperature at tt, ss and ff with typical passives is in doc/figures.rst, and stays within 3 % of its 27 C value from 0 to 85 C.
 
-Over mismatch the replica against M1 is 74 to 77 % of the variance at every corner, and M1 and M2 about 8 %. The pair strings, the reference PMOS and the followers, which have four times the gate area of the previous circuit at the same currents, give 4 to 7 % each. The model's σ(gm) is 3.2 % at tt, 3.5 % at slow, 2.1 % at fast, 2.8 % at cold_fast and 3.0 % at hot_slow. The 30 fixed-seed samples of ``signoff run signoff/kembias.toml`` give 3.4, 3.8 and 2.3 % at tt, slow and fast. An estimate of σ from 30 samples has a standard error of about 13 % of itself, so the two agree within that. The largest of 30 draws lies about 2.04σ above the mean with a spread of about 0.5σ, and the model's expected largest at cold_fast is 29.89 mS with a spread of 0.39 mS, against the fixed-seed run's 29.97 mS and the limit of 30.625 mS (doc/gm_population.png). Over 200 samples under another seed (``make yield``, extracted core, outside CI) σ(gm) is 2.70 % at cold_fast and 2.98 % at hot_slow, and no sample leaves the window (largest 30.38 mS, least 20.16 mS).
+Over mismatch the replica against M1 is 74 to 77 % of the variance at every corner, and M1 and M2 about 8 %. The pair strings, the reference PMOS and the followers, which have four times the gate area of the previous circuit at the same currents, give 4 to 7 % each. The model's σ(gm) is 3.2 % at tt, 3.5 % at slow, 2.1 % at fast, 2.8 % at cold_fast and 3.0 % at hot_slow. The 30 fixed-seed samples of ``signoff run signoff/kembias.toml`` give 4.2, 4.7 and 2.7 % at tt, slow and fast. An estimate of σ from 30 samples has a standard error of about 13 % of itself, so this draw lies 2.2 to 2.5 standard errors above the model. The sinks' filter and the extracted mirror and power-down blocks added devices to the chain and changed every sample's draw. The same 30 samples at tt gave 3.4 % on the previous chain and 3.9 % with only the core extracted, while the model gives 3.2 % for each. The largest of 30 draws lies about 2.04σ above the mean with a spread of about 0.5σ, and the model's expected largest at cold_fast is 29.89 mS with a spread of 0.39 mS, against the fixed-seed run's 30.35 mS and the limit of 30.625 mS (doc/gm_population.png). The least fixed-seed sample is 19.20 mS at slow against 19.125 mS. Over 200 samples under another seed (``make yield``, extracted core of the previous chain without the sinks' filter, outside CI) σ(gm) is 2.70 % at cold_fast and 2.98 % at hot_slow, and no sample leaves the window (largest 30.38 mS, least 20.16 mS).
 
 .. image:: gm_population.png
 
 Application
 -----------
 
-M1's gm scales with its finger count at a fixed current density, because the replica sets M1's gate voltage and not its current. With M1 and M2 resized together from 32 to 56 fingers, gm at tt runs from 0.80 to 1.39 times its 40-finger value (extracted core, ``make plots``, doc/figures.rst). A resistance in M1's source that the replica does not copy degenerates M1 and lowers its current, by 3.8 % of gm for the first 2 Ω and 15.7 % for 10 Ω at tt (extracted core, ``make plots``). Source wiring and the loss of Ls must therefore be included in the LNA's design, or copied into the replica's source.
+M1's gm scales with its finger count at a fixed current density, because the replica sets M1's gate voltage and not its current. With M1 and M2 resized together from 32 to 56 fingers, gm at tt runs from 0.80 to 1.39 times its 40-finger value (extracted blocks, ``make plots``, doc/figures.rst). A resistance in M1's source that the replica does not copy degenerates M1 and lowers its current, by 3.8 % of gm for the first 2 Ω and 15.7 % for 10 Ω at tt (extracted blocks, ``make plots``). Source wiring and the loss of Ls must therefore be included in the LNA's design, or copied into the replica's source.
 
 .. image:: gm_size.png
+
+vcas is a DC bias. At 2.4 GHz the node that kembias presents to M2's gate is Cvc (about 5.4 pF) behind Rvf, so M2's gate is held at RF mainly by the decoupling that the LNA places there. The cascode testbench (bench/cascode.spice, ``make cascode``, extracted blocks, at commit ea1c421) compares the LNA's gain and noise figure at 2.4 GHz with kembias feeding vbias and vcas against the same LNA fed by ideal sources at kembias's voltages on the same 0.5 Ω supply, with M1's current equal within 1e-5. The table gives the least and greatest difference over the five corners against the total decoupling at M2's gate, the fixture's 5 pF included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Decoupling at M2's gate (pF)
+     - Gain under the ideal bias's (dB)
+     - Noise figure over the ideal bias's (dB)
+   * - 5
+     - 0.140 to 0.150
+     - 0.0047 to 0.0091
+   * - 10
+     - 0.096 to 0.104
+     - 0.0031 to 0.0064
+   * - 20
+     - 0.058 to 0.066
+     - 0.0018 to 0.0040
+   * - 50
+     - 0.027 to 0.031
+     - 0.0008 to 0.0018
+   * - 100
+     - 0.015 to 0.017
+     - 0.0004 to 0.0009
+
+An LNA should give M2's gate at least 50 pF of its own, which keeps the gain within 0.03 dB and the noise figure within 0.002 dB of an ideal bias at every corner. The difference falls about as the inverse of the decoupling, so it comes from the impedance at M2's gate and not from the bias chain's noise. The capacitor belongs beside M2, returned to the LNA's ground, and not in kembias: at 2.4 GHz every nanohenry of the vcas wire between the blocks is about 15 Ω in series, so a capacitor behind that wire could not bring M2's gate under that, while 50 pF beside M2 is 1.3 Ω. kembias carries only Cvc.
 
 Linearity
 ---------
@@ -170,22 +196,22 @@ Curves
      - Source
    * - gm_temperature.png
      - gm against temperature at tt, ss and ff, 1.8 V, typical passives
-     - extracted core, ``make plots``
+     - extracted blocks, ``make plots``
    * - gate_noise.png
      - bias-chain noise density at the LNA gate from 1 kHz to 10 MHz, chain .noise and model, at tt, slow and fast
-     - extracted core and model, ``signoff run signoff/kembias.toml``
+     - extracted blocks and model, ``signoff run signoff/kembias.toml``
    * - zback.png
      - impedance seen back from the LNA gate from 1 to 100 MHz at the five corners
-     - extracted core, ``make plots``
+     - extracted blocks, ``make plots``
    * - turnon.png
      - LNA current after a 10 µs supply ramp and after pd release, at tt and slow
-     - extracted core, ``make plots``
+     - extracted blocks, ``make plots``
    * - gm_population.png
      - the model's gm population at cold_fast and hot_slow, with the 30 samples and the window
-     - model, and the extracted core's samples from ``signoff run signoff/kembias.toml``
+     - model, and the extracted blocks' samples from ``signoff run signoff/kembias.toml``
    * - gm_size.png
      - gm against M1's finger count and an added source resistance at the five corners
-     - extracted core, ``make plots``
+     - extracted blocks, ``make plots``
    * - kembias_layout.png
      - the three drawn blocks, core, mirror and power-down, at one scale
      - ``make picture``
@@ -208,7 +234,7 @@ Unmet rows and caveats
      - Best figure
      - Reason
    * - gm_sigma (the project's own)
-     - 0.034 at tt, 0.038 at slow, 0.023 at fast against at most 0.03 (extracted core, 30 samples)
+     - 0.042 at tt, 0.047 at slow, 0.027 at fast against at most 0.03 (extracted blocks, 30 samples)
      - the model gives 3.2, 3.5 and 2.1 %, and the replica against M1 alone 2.8, 3.1 and 1.8 %. The other groups already have four times their gate area at the same currents, and the replica's share needs its area, which is current beyond the 300 µA limit (design notes, gm over mismatch)
    * - gm_stretch (stretch)
      - 21.53 mS at hot_slow and 28.29 mS at cold_fast against 21.675 to 28.175 mS
@@ -217,7 +243,7 @@ Unmet rows and caveats
 Caveats:
 
 - 30 samples reach about 2σ, so a row met by 30 samples is not met at 3σ. The model's 3σ range is given for every corner.
-- kembias_mirror and kembias_pd are simulated as schematics in every run, and the device margins (sat_margin, injector) on the schematic, because an extraction renames every device. The model's mismatch sensitivities come from the schematic for the same reason, and the rest of the model from the extracted chain.
+- The device margins (sat_margin, injector) are judged on the schematic, because an extraction renames every device. The model's mismatch sensitivities come from the schematic for the same reason, and the rest of the model from the extracted chain. The wiring between the three blocks is estimated in circuit/kembias.spice, because the top level is not drawn.
 - The kit's poly resistors have no flicker noise model.
 - The model's noise agrees with the chain's .noise within 0.15 % (model testbench) because its densities and transfers are taken from runs of the same extracted chain, the transfers from test resistors across each device in the chain's own noise analyses. The comparison shows that no source is left out and that each device alone makes the noise it makes in the chain, not that an independent calculation agrees.
 - The linearity runs simulate the schematic at tt only, and were made on the previous circuit. The crossings of doc/crossings.rst were also run on the previous circuit.

@@ -129,6 +129,8 @@ Three changes were tried on the way and not kept. Sixteen times the pair's area 
 After the fifth attempt the replica against M1 carries 74 to 77 % of the variance at every corner, M1 and M2 about 8 %, and the pair strings, the reference PMOS and the followers 4 to 7 % each (model testbench, ``signoff run signoff/kembias.toml``). The model's σ(gm) is 3.17 % at tt, 3.54 % at slow, 2.11 % at fast, 2.77 % at cold_fast and 3.04 % at hot_slow. At cold_fast it meets the 2.78 % of the budget, but the nominal rose from 28.22 to 28.29 mS (1.150 times the typical, partly through the larger followers), so the expected largest of 30 samples, 29.89 mS, is 1.9 spreads under 30.625 mS rather than two. The fixed-seed run meets gm_mismatch_crossings with 29.97 mS at cold_fast and 20.21 mS at hot_slow. ``make yield`` under seed 11 gives, on the extracted core, a mean of 28.25 mS, σ 2.70 %, a least sample of 26.61 and a largest of 30.38 mS at cold_fast, and a mean of 21.49 mS, σ 2.98 %, a least of 20.16 and a largest of 23.24 mS at hot_slow, with none of the 400 samples outside 19.125 to 30.625 mS. On the circuit of the fourth attempt the same command gave σ 3.09 % and one of 200 samples above the window at cold_fast.
 
 The project's gm_sigma row (σ over mean at most 0.03 over 30 samples) is still missed at tt (0.034) and slow (0.038), and met at fast (0.023). The model gives 3.2 and 3.5 % there, and the replica against M1 alone gives about 2.8 and 3.1 %, so the row needs the replica's area, which is current, and it stays in signoff/pending with these figures.
+
+The sinks' filter and the extractions of kembias_mirror and kembias_pd added devices to the chain, and each sample's draw changed with them. The same sample numbers gave other values (sample 1 at tt 25.41 mS with only the core extracted and 24.79 mS with all three blocks), and σ over mean at tt was 0.034 on the previous chain, 0.039 with the filter and only the core extracted and 0.042 with all three blocks, at 0.047 at slow and 0.027 at fast (``signoff run signoff/kembias.toml`` at commit 7147220). The model gives 3.17 % at tt before and after, because it takes σ from the devices' sensitivities. This draw lies 2.2 to 2.5 standard errors of a 30-sample estimate above the model. It still meets gm_mismatch and gm_mismatch_crossings, with its least sample at 19.20 mS at slow and its largest at 30.35 mS at cold_fast.
 Start window against the larger mirror gates
 --------------------------------------------
 
@@ -600,6 +602,15 @@ The figures that the testbenches print, before (previous commit) and after, from
 
 Every other figure that these runs print moved by less than 0.04 % of itself, the model's breakdown, source shares and mismatch shares among them. The injector current of the headroom testbench is 5e-17 nA at tt either way. Outside CI, at the crossing that the start window is shortest (ss, 0 C, 1.62 V, low passives, extracted core), settle_ramp went from 73.31 to 73.10 µs and settle_pd from 65.30 to 65.02 µs. The ramp's overshoot there went from 0.0305 to 0.0292 %, 4 % of itself, a figure that the step choice moves as much as described above.
 
+Run time with the drawn blocks
+------------------------------
+
+The drawn mirror and power-down blocks, their configurations, the sinks' filter and the planted faults that now rebuild the layouts made the whole run longer. ``time bash .ci/run`` on a fresh clone with an empty HOME took 24 min 30 s on eight cores and 120 CPU-minutes (114.1 user, 5.9 system) at commit 555f6e5, over the budget of 100 CPU-minutes for two cores.
+
+Two causes were found. Every run of the extracted chain costs about 15 % more with the three extractions in it (the ripple testbench at tt, 6.6 s against 7.6 s of CPU time on a single run), because the mirror, the power-down block and the sinks' filter add 101 resistor segments, 47 MIM units and 32 MOS devices to the extracted netlist. The larger part was the slow corner. There Newton's iteration from bench/nodesets.spice fails, because the inner nodes of the pair strings, which no nodeset names, start far from their point at ss and 0 C, and dynamic gmin stepping then took about 40 s of an analysis (ripple at slow 58 s against 8 s at tt, an op sample 26 s against 7.5 s). Nodesets on every named net at their slow values still fell back, and nodesets on the strings' inner nodes would name the extraction's anonymous nets, which change with every drawing.
+
+bench/nodesets.spice now sets gminsteps to 2, two fixed gmin steps and then source stepping. ripple at slow takes 18 s and an op sample at slow 11 to 24 s, and gm and the ripple figure agree with dynamic stepping within 1e-9 of themselves. The six op-based testbenches of the chain at slow took 4.8 CPU-minutes against 8.7 (``signoff sim signoff/kembias.toml ripple stability stability_release zback noise_lf noise_rf --corner slow``). The planted Rg bypass, which ran against two rows, runs against the gate-noise row alone. At commit 7147220 the run took 21 min 17 s on eight cores and 104 CPU-minutes (98.3 user, 5.7 system). On two cores (``taskset -c 0,1 bash .ci/run``, nproc 2, on a fresh clone of ea1c421, which adds a comment) it took 58 min 50 s and 112 CPU-minutes (106.3 user, 5.4 system), while ``make plots`` and ``make cascode`` ran on other cores of the machine. Both exceed 100 CPU-minutes by 4 and 12 %. The run on two cores finished within half of the 120 minutes, so the excess is in the CPU budget and not in the time. No further saving was found that changes no figure: the op testbench's 155 runs take about 20 to 25 CPU-minutes (an estimate from single runs), of which 5 s a run is the kit's model expansion for 1,584 MOS devices, 420 of them the core's dummies, and the model testbench 4 to 6 minutes a corner, about 100 s of it in the mismatch steps on the schematic.
+
 Supply ripple at cold_fast
 --------------------------
 
@@ -681,7 +692,7 @@ Each block has its own configuration of kind analog, with one row of the project
      - Reason for the limit
    * - mirror_filter (signoff/kembias_mirror.toml), attenuation of vp at vpf at 100 kHz, AC current injected into vp
      - at least 30 dB
-     - the reference's share of the gate density stays a few percent at every corner, and the low passives at the fast corners leave the least margin
+     - the model's reference share, 0.8 to 2.0 % of the 100 kHz gate density at the present 32.2 to 34.6 dB, would stay under 6 % at every corner at 30 dB. The low passives of the fast corners leave the least margin.
    * - window (signoff/kembias_pd.toml), start window from pd's falling edge to the window's close
      - 80 to 200 µs
      - with ss models the mirror's gates and the LNA current settle within 1 % 62 µs (hot_slow) to 76 µs (slow) after release on the schematic, and Rf must come in after them. The close moves the LNA current by under 0.07 %, so it may come as late as the 200 µs of settle_pd.
@@ -706,7 +717,7 @@ MIM array plates
    The generator's 3 by 3 MIM array joins plates only within a column. A metal4 bar under the array joins the top plates and one over it the bottom plates, each 0.3 µm clear of the other plate's stubs.
 
 Wire estimates in the schematic
-   LVS refuses ideal elements, so the cw_ capacitors of kembias_pd.spice failed the match. The drawn block's extraction replaces them, and they are removed.
+   LVS refuses ideal elements, so the ``cw_`` capacitors of kembias_pd.spice failed the match. The drawn block's extraction replaces them, and they are removed.
 
 Sinks' gate filter
 ------------------
@@ -753,12 +764,12 @@ The worst corner stays at 0.0158 %, above the 0.012 to 0.013 % that removing bot
 
 The sinks were also tried at twice their length with the same W/L (xnls 8 µm by 8 µm, xnlsr 3.42 µm by 8 µm), which cuts their flicker noise by four. Drain noise fell only from 0.0135 to 0.0131 % at tt and from 0.0158 to 0.0155 % at cold_fast, because 56 to 62 % of the output sink's noise in the band is thermal, and gm at tt fell from 24.62 to 24.58 mS because the longer sinks no longer copy the diode exactly. The sinks keep their size. With the diode at twice its length as well, gm at tt fell to 24.51 mS against gm_typical's lower bound of 24.5 mS. Halving Rg with Cg doubled, and a quieter output follower, would each take more of the remaining density, but every MIM site of the core is now used, so neither is taken.
 
-The planted fault rg_bypass_on.patch moves drain noise to 0.0487, 0.0524, 0.0372, 0.0508 and 0.0459 % at the five corners on the schematic with the filter in place, so it fails drain_noise at slow and cold_fast by 5 and 1.5 % only. The gate density at 100 kHz, which it moves from about 10 to 51 to 58 nV/√Hz, is the gate_noise row of the project's own (at most 15 nV/√Hz), and the fault is aimed at both rows.
+The planted fault rg_bypass_on.patch moves drain noise to 0.0487, 0.0524, 0.0372, 0.0508 and 0.0459 % at the five corners on the schematic with the filter in place, so it fails drain_noise at slow and cold_fast by 5 and 1.5 % only. The gate density at 100 kHz, which it moves from about 10 to 51 to 58 nV/√Hz, is the gate_noise row of the project's own (at most 15 nV/√Hz), and the fault is aimed at that row.
 
 Planted faults
 --------------
 
-Each planted fault is a patch in tests/faults/ that ``signoff run`` applies to a copy of the project, and each must fail the row or check named beside it in the configuration.
+Each planted fault is a patch in tests/faults/ that ``signoff run`` applies to a copy of the project, and each must fail the row or check named beside it in the configuration. A fault in a drawn block changes its layout script as well as its schematic, and the copy is rebuilt with ``make layout``, because the testbenches simulate the block's extraction.
 
 .. list-table::
    :header-rows: 1
@@ -768,16 +779,16 @@ Each planted fault is a patch in tests/faults/ that ``signoff run`` applies to a
      - What it moves
      - Caught by
    * - cf_to_vss.patch
-     - Cf returned to vss instead of vdd
+     - Cf returned to vss instead of vdd, in kembias_mirror's schematic and layout
      - supply ripple reaches the PMOS sources but not their gates
-     - ripple row
+     - ripple row, 0.83 to 2.27 % against 0.1 %
    * - layout_centroid.patch
      - one unit of the PMOS common-centroid array wired to the wrong output
      - the drawn core no longer matches its schematic
      - lvs of signoff/kembias_core.toml
    * - rg_bypass_on.patch
-     - the PMOS half of the bypass across Rg takes window instead of windowbar, so it turns on when the start window closes and shorts Rg for good
-     - the gate noise density at 100 kHz from 12.3 to 52.9 nV/√Hz at tt, about four times
-     - drain_noise row, 0.052 % at slow and 0.051 % at cold_fast against 0.05 %
+     - the PMOS half of the bypass across Rg takes window instead of windowbar, in kembias_pd's schematic and layout, so it turns on when the start window closes and shorts Rg for good
+     - the gate noise density at 100 kHz from 8.7 to 10.6 nV/√Hz to 50.8 to 57.8 nV/√Hz, five to six times
+     - gate_noise row, against 15 nV/√Hz
 
-The figures of the last row come from the fault run of ``signoff run signoff/kembias.toml`` (noise_lf testbench, extracted core with the patch applied) and, without the patch, from its model testbench. At tt (0.049 %), fast (0.037 %) and hot_slow (0.046 %) the row still holds. The larger followers made the chain quieter, so the fault now fails its row by only 5 % at the slow corner. The density that it moves fourfold is the better target for a row of its own, which is not yet written.
+The figures come from the fault runs of ``signoff run signoff/kembias.toml`` at commit 7147220 (extracted blocks with the patch applied). With rg_bypass_on.patch applied, ``signoff sim signoff/kembias.toml noise_lf --corner slow,cold_fast`` on the extracted blocks reads drain_noise at 0.0524 and 0.0508 % against 0.05 %, and the schematic run of the section Sinks' gate filter holds the row at the other corners (0.0487 % at tt), so that row alone would catch it by 1.5 to 5 %. The quieter chain of the sinks' filter left too little margin there, so the fault is aimed at the gate-noise row of the project's own.
