@@ -719,6 +719,9 @@ MIM array plates
 Wire estimates in the schematic
    LVS refuses ideal elements, so the ``cw_`` capacitors of kembias_pd.spice failed the match. The drawn block's extraction replaces them, and they are removed.
 
+Faults that patch a drawn block's schematic alone
+   Once kembias.toml simulated the extracted power-down block, rg_bypass_on.patch, which changed only circuit/kembias_pd.spice, left the drawn block unchanged. Its extraction no longer matched the patched schematic, so it kept Magic's own net names, every ``.nodeset`` on the block's nets failed in ngspice, and the fault runs gave no value at any corner. The patches of the drawn blocks (rg_bypass_on and cf_to_vss) now change the layout script with the schematic, and their faults rebuild the copy with ``make layout``.
+
 Sinks' gate filter
 ------------------
 

@@ -24,7 +24,6 @@ proc riser {x y} {
 }
 
 
-
 snap internal
 load kembias_mirror
 

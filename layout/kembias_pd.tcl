@@ -83,7 +83,6 @@ proc ring {cell} {
 }
 
 
-
 snap internal
 load kembias_pd
 
