@@ -143,7 +143,7 @@ gm over corners and mismatch
 
 The model's breakdown (table above, model testbench) moves one factor at a time from tt on the extracted chain. The resistors and capacitors dominate, −11.1 % at the high corners and +15.4 % at the low ones, because gm follows Rref to about the power −0.9. The MOS models, the temperature and the supply each move gm by 0.2 to 2.8 %, and at the ff corners the MOS models pull it down by 2.8 % against the resistors. The interaction of the four is under 2 %. gm against temperature at tt, ss and ff with typical passives is in doc/figures.rst, and stays within 3 % of its 27 C value from 0 to 85 C.
 
-Over mismatch the replica against M1 is 74 to 77 % of the variance at every corner, and M1 and M2 about 8 %. The pair strings, the reference PMOS and the followers, which have four times the gate area of the previous circuit at the same currents, give 4 to 7 % each. The model's σ(gm) is 3.2 % at tt, 3.5 % at slow, 2.1 % at fast, 2.8 % at cold_fast and 3.0 % at hot_slow. The 30 fixed-seed samples of ``signoff run signoff/kembias.toml`` give 4.2, 4.7 and 2.7 % at tt, slow and fast. An estimate of σ from 30 samples has a standard error of about 13 % of itself, so this draw lies 2.2 to 2.5 standard errors above the model. The sinks' filter and the extracted mirror and power-down blocks added devices to the chain and changed every sample's draw. The same 30 samples at tt gave 3.4 % on the previous chain and 3.9 % with only the core extracted, while the model gives 3.2 % for each. The largest of 30 draws lies about 2.04σ above the mean with a spread of about 0.5σ, and the model's expected largest at cold_fast is 29.89 mS with a spread of 0.39 mS, against the fixed-seed run's 30.35 mS and the limit of 30.625 mS (doc/gm_population.png). The least fixed-seed sample is 19.20 mS at slow against 19.125 mS. Over 200 samples under another seed (``make yield``, extracted core of the previous chain without the sinks' filter, outside CI) σ(gm) is 2.70 % at cold_fast and 2.98 % at hot_slow, and no sample leaves the window (largest 30.38 mS, least 20.16 mS).
+Over mismatch the replica against M1 is 74 to 77 % of the variance at every corner, and M1 and M2 about 8 %. The pair strings, the reference PMOS and the followers, which have four times the gate area of the previous circuit at the same currents, give 4 to 7 % each. The model's σ(gm) is 3.2 % at tt, 3.5 % at slow, 2.1 % at fast, 2.8 % at cold_fast and 3.0 % at hot_slow. The 30 fixed-seed samples of ``signoff run signoff/kembias.toml`` give 4.2, 4.7 and 2.7 % at tt, slow and fast. An estimate of σ from 30 samples has a standard error of about 13 % of itself, so this draw lies 2.2 to 2.5 standard errors above the model. The sinks' filter and the extracted mirror and power-down blocks added devices to the chain and changed every sample's draw. The same 30 samples at tt gave 3.4 % on the previous chain and 3.9 % with only the core extracted, while the model gives 3.2 % for each. The largest of 30 draws lies about 2.04σ above the mean with a spread of about 0.5σ, and the model's expected largest at cold_fast is 29.89 mS with a spread of 0.39 mS, against the fixed-seed run's 30.35 mS and the limit of 30.625 mS (doc/gm_population.png). The least fixed-seed sample is 19.20 mS at slow against 19.125 mS. Over 200 samples under another seed (``make yield``, seed 11, extracted blocks, outside CI) σ(gm) is 2.83 % at cold_fast and 3.11 % at hot_slow, and no sample leaves the window (largest 30.47 mS at cold_fast, least 19.17 mS at hot_slow, 3.5σ under its mean and 0.05 mS inside the limit). On the previous chain, with the core alone extracted, the same command gave 2.70 and 2.98 %, largest 30.38 mS and least 20.16 mS.
 
 .. image:: gm_population.png
 

@@ -130,7 +130,7 @@ After the fifth attempt the replica against M1 carries 74 to 77 % of the varianc
 
 The project's gm_sigma row (σ over mean at most 0.03 over 30 samples) is still missed at tt (0.034) and slow (0.038), and met at fast (0.023). The model gives 3.2 and 3.5 % there, and the replica against M1 alone gives about 2.8 and 3.1 %, so the row needs the replica's area, which is current, and it stays in signoff/pending with these figures.
 
-The sinks' filter and the extractions of kembias_mirror and kembias_pd added devices to the chain, and each sample's draw changed with them. The same sample numbers gave other values (sample 1 at tt 25.41 mS with only the core extracted and 24.79 mS with all three blocks), and σ over mean at tt was 0.034 on the previous chain, 0.039 with the filter and only the core extracted and 0.042 with all three blocks, at 0.047 at slow and 0.027 at fast (``signoff run signoff/kembias.toml`` at commit 7147220). The model gives 3.17 % at tt before and after, because it takes σ from the devices' sensitivities. This draw lies 2.2 to 2.5 standard errors of a 30-sample estimate above the model. It still meets gm_mismatch and gm_mismatch_crossings, with its least sample at 19.20 mS at slow and its largest at 30.35 mS at cold_fast.
+The sinks' filter and the extractions of kembias_mirror and kembias_pd added devices to the chain, and each sample's draw changed with them. The same sample numbers gave other values (sample 1 at tt 25.41 mS with only the core extracted and 24.79 mS with all three blocks), and σ over mean at tt was 0.034 on the previous chain, 0.039 with the filter and only the core extracted and 0.042 with all three blocks, at 0.047 at slow and 0.027 at fast (``signoff run signoff/kembias.toml`` at commit 7147220). The model gives 3.17 % at tt before and after, because it takes σ from the devices' sensitivities. This draw lies 2.2 to 2.5 standard errors of a 30-sample estimate above the model. It still meets gm_mismatch and gm_mismatch_crossings, with its least sample at 19.20 mS at slow and its largest at 30.35 mS at cold_fast. ``make yield`` (seed 11, 200 samples a corner, extracted blocks) gives σ 2.83 % at cold_fast with a largest sample of 30.47 mS, and σ 3.11 % at hot_slow with a least of 19.17 mS, 3.5σ under its mean and 0.05 mS inside the window, and none of 400 outside. The model gives 2.77 and 3.04 % there.
 Start window against the larger mirror gates
 --------------------------------------------
 

@@ -75,7 +75,7 @@ With the LNA fixture's 5 pF at M2's gate, the LNA's gain at 2.4 GHz is 0.140 to 
 
 The ramp and pdrelease testbenches also print the overshoot of the LNA current at turn-on (doc/turnon.png). The model testbench prints, at each corner, the gate noise by named source, gm's breakdown into the corner's resistors and capacitors, MOS models, temperature and supply, σ(gm) over a population of 120,000 mismatch draws with the expected largest and smallest of 30 samples, and the noise figure that the chain adds at 2.4 GHz against Cdec and the choke's Q.
 
-The pair strings, the PMOS mirror and output units and the followers have four times the gate area of the fourth attempt at the same currents, which brought σ(gm) at cold_fast from 3.09 to 2.70 % over 200 samples under seed 11 (`make yield`, extracted core), with the largest sample at 30.38 mS and none of 200 outside the window. At hot_slow the same run gives σ 2.98 % and a least sample of 20.16 mS. The model puts σ(gm) at cold_fast at 2.77 % (3.35 % on the fourth attempt) and expects the largest of 30 samples there at 29.89 mS with a spread of 0.39 mS, 1.9 spreads under the limit. The fixed-seed run's largest is 30.35 mS, about one spread over that expectation, and its σ(gm) is 3.6 % there. The sinks' filter and the extractions of kembias_mirror and kembias_pd added devices to the chain, and with them every sample's draw changed: the 30 samples at tt gave σ(gm) 3.4 % on the previous chain, 3.9 % with only the core extracted and 4.2 % now, while the model, which takes σ from the devices' sensitivities and not from a draw, gives 3.2 % for all three. The least sample at slow is 19.20 mS against the limit of 19.125 mS. gm_sigma, the project's own row, is still missed at tt and slow, because what is left is mostly the replica against M1, which only more current would reduce. The five attempts and the analysis are in doc/design_notes.rst (gm over mismatch).
+The pair strings, the PMOS mirror and output units and the followers have four times the gate area of the fourth attempt at the same currents, which brought σ(gm) at cold_fast from 3.09 to 2.70 % over 200 samples under seed 11 (`make yield`, extracted core), with the largest sample at 30.38 mS and none of 200 outside the window. At hot_slow the same run gives σ 2.98 % and a least sample of 20.16 mS. The model puts σ(gm) at cold_fast at 2.77 % (3.35 % on the fourth attempt) and expects the largest of 30 samples there at 29.89 mS with a spread of 0.39 mS, 1.9 spreads under the limit. The fixed-seed run's largest is 30.35 mS, about one spread over that expectation, and its σ(gm) is 3.6 % there. The sinks' filter and the extractions of kembias_mirror and kembias_pd added devices to the chain, and with them every sample's draw changed: the 30 samples at tt gave σ(gm) 3.4 % on the previous chain, 3.9 % with only the core extracted and 4.2 % now, while the model, which takes σ from the devices' sensitivities and not from a draw, gives 3.2 % for all three. The least sample at slow is 19.20 mS against the limit of 19.125 mS. `make yield` on the present chain (seed 11, 200 samples a corner, all three blocks extracted, at commit 781a7f3) gives σ(gm) 2.83 % at cold_fast, largest 30.47 mS, and 3.11 % at hot_slow, least 19.17 mS, with none of 400 outside the window, against the model's 2.77 and 3.04 %. The least sample at hot_slow lies 3.5σ under the mean and only 0.05 mS inside the limit. gm_sigma, the project's own row, is still missed at tt and slow, because what is left is mostly the replica against M1, which only more current would reduce. The five attempts and the analysis are in doc/design_notes.rst (gm over mismatch).
 
 The crossings of the specification's ranges and the tracking of gm against the reference resistor are in doc/crossings.rst, written by `make crossings` outside CI for the circuit of the fourth attempt and not run again on this one. The start window's crossing that the review of this circuit found (ss, 0 C, 1.62 V with low passives) gives 72.4 µs of settle_ramp and 64.0 µs of settle_pd on the schematic. The two-tone runs of doc/linearity.rst also belong to the circuit of the fourth attempt.
 
