@@ -3,11 +3,11 @@ PYTHON_EXE ?= python3
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := op noise_rf noise_lf zback ripple ramp pdrelease slowramp stability stability_release pdcurrent
+BENCHES := op noise_rf noise_lf zback ripple ramp pdrelease pdpulse slowramp stability stability_release pdcurrent
 BENCH ?= op
 CORNER ?= tt
 
-.PHONY: setup typical sim tests layout picture signoff test lock crossings plots linearity characteristics yield cascode
+.PHONY: setup typical sim tests layout picture signoff test lock crossings plots linearity characteristics yield cascode pulses
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -71,3 +71,9 @@ yield: layout
 
 cascode: layout
 	signoff sim bench/application.toml cascode --corner tt,slow,fast,cold_fast,hot_slow -j 2
+
+# power-down pulses from a few ns up at the slow corners, where the window's reset is slowest
+PULSES := 2n,4n,6n,8n,10n,12n,14n,16n,20n,30n,50n,0.1u,0.2u,0.3u,0.5u
+
+pulses: layout
+	signoff sim signoff/kembias.toml pdpulse --corner slow,hot_slow --at width=$(PULSES) -j $(JOBS) --out build/pulses

@@ -415,6 +415,10 @@ def bench_pdrelease(folder):
     return transient_figures(folder, "pdrelease.raw")
 
 
+def bench_pdpulse(folder):
+    return transient_figures(folder, "pdpulse.raw")
+
+
 def bench_zback(folder):
     data = read_raw(os.path.join(folder, "zback.raw"))
     peak, frequency = impedance_peak(data["frequency"].real, data["z"], 1e6, 100e6)
@@ -521,6 +525,7 @@ BENCHES = {
     "zback": bench_zback,
     "ramp": bench_ramp,
     "pdrelease": bench_pdrelease,
+    "pdpulse": bench_pdpulse,
     "stability": bench_stability,
     "stability_release": bench_stability_release,
     "twotone": bench_twotone,

@@ -1,9 +1,11 @@
 .subckt kembias_pd vdd vss pd vp vpf vn vsu ird vgf ifb vbias vcas nvd nvdf
 
-* pd input buffer, nfets at half the pfet width for a trip near mid-supply
-* 1 um drives the vp clamp gate in a few ns
+* pd input buffer
+* 1 um releases the vp clamp in a few ns
 xinputp pdbar pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinputn pdbar pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* the long nfet slows pdbar's fall, so that a pd pulse reaches the clamps only after xreset
+* has emptied the delay node. the trip rises to about 0.6 of vdd
+xinputn pdbar pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * 4 um charges the 0.5 pf of clamp gates in a few ns
 xdrivep pddrive pdbar vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdriven pddrive pdbar vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -28,8 +30,10 @@ xcharge charge pddrive vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 * before rf is let in, also at low passives, where the window is a third shorter than at slow
 xdelayres charge delay vss sky130_fd_pr__res_high_po w=0.35 l=5000
 xdelaycap delay vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35 m=9
-* minimum size empties 22 pf well inside a pd pulse
-xreset delay pddrive vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* gate on pd, ahead of the buffer. 10 um takes 22 pf under the schmitt's falling trip in about
+* 10 ns at ss, sooner than the slowed buffer lets the clamps act, so any pd pulse that moves the
+* filters restarts the window
+xreset delay pd vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * 2 um empties the node during the short hold pulse of a fast supply return
 xhold delay hold vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * minimum, it only lets the node follow a falling supply

@@ -3,7 +3,7 @@ kembias datasheet
 
 kembias is the gate-bias generator for the common-source device M1 of a 2.4 GHz receive LNA in SKY130, for the radio of a wearable medical patch. It holds M1's transconductance (gm) within 25 % of its typical 24.6 mS over process, supply and temperature without trim, and the noise of its own devices adds under 2e-5 dB to the LNA's noise figure (extracted blocks, ``signoff run signoff/kembias.toml``). Over mismatch, the 30 fixed-seed samples at every corner stay within the window, and the project's own σ(gm) row is still missed at tt and slow (see Unmet rows and caveats).
 
-The bias is active and has a low output impedance. A replica of M1, four of its 5 µm by 0.15 µm fingers under an eight-finger cascode, is held at a copy of the reference current by a small flipped-voltage follower (FVF) in a loop. The loop node is filtered by Rg and Cg and drives an output FVF, a scaled copy of the replica's follower, at the cold end of the LNA's bias choke through Riso, with Cdec to ground. The followers' level-shift sinks take their gate from the vcas generator's diode through a third filter, Rsf and Csf. The current comes from a self-biased constant-gm beta multiplier on res_high_po, so M1's gm follows the reference resistor, and it reaches the replica and the followers through a cascoded PMOS mirror whose gate line is filtered by Rf and Cf. A start window in the power-down block bypasses the filters during power-up and after power-down release.
+The bias is active and has a low output impedance. A replica of M1, four of its 5 µm by 0.15 µm fingers under an eight-finger cascode, is held at a copy of the reference current by a small flipped-voltage follower (FVF) in a loop. The loop node is filtered by Rg and Cg and drives an output FVF, a scaled copy of the replica's follower, at the cold end of the LNA's bias choke through Riso, with Cdec to ground. The followers' level-shift sinks take their gate from the vcas generator's diode through a third filter, Rsf and Csf. The current comes from a self-biased constant-gm beta multiplier on res_high_po, so M1's gm follows the reference resistor, and it reaches the replica and the followers through a cascoded PMOS mirror whose gate line is filtered by Rf and Cf. A start window in the power-down block bypasses the filters during power-up and after every power-down that moves the chain, however short.
 
 .. code-block:: text
 
@@ -126,6 +126,8 @@ Supply current and power-down
 -----------------------------
 
 The own current, the LNA excluded, is 298.6 µA at tt on the extracted blocks (current row, ramp testbench, averaged over the last 20 µs of a 400 µs transient). With pd asserted from power-up, the pdcurrent testbench averages the own and the LNA current over 200 to 300 µs of a transient at each corner. Both are reported in the pd_current and pd_lna_current rows above. The clamps hold vp to vdd and vn, vsu, ird, ifb, vbias and vcas to vss, so the LNA carries under 1 nA. kembias itself draws 0.52 to 1.55 µA with pd asserted. On the schematic at tt, about 0.55 µA of its 0.86 µA is the start-up pull-up feeding the clamped vsu and about 0.30 µA the supply detector of the start window. The areas of the drawn blocks are given under the electrical characteristics.
+
+pd drives the reset of the start window's delay node directly, and the clamps through a buffer whose long pull-down slows pdbar's fall. The delay node is therefore emptied before any clamp acts, and every pd pulse that moves the chain restarts the start window, so the filters are bypassed while the chain recovers. The settle_pd_pulse row takes the LNA current's settling after a 0.2 µs pulse from the operating point (pdpulse testbench, extracted blocks, table above). ``make pulses`` runs the same testbench on the extracted blocks at slow and hot_slow for pulses from 2 ns to 0.5 µs. Pulses of up to 12 ns leave the LNA current within 1 % at both corners, and the longest settling is 78.3 µs at slow after a 0.3 µs pulse, the same as after a long power-down.
 
 Noise path
 ----------

@@ -769,6 +769,13 @@ The sinks were also tried at twice their length with the same W/L (xnls 8 µm by
 
 The planted fault rg_bypass_on.patch moves drain noise to 0.0487, 0.0524, 0.0372, 0.0508 and 0.0459 % at the five corners on the schematic with the filter in place, so it fails drain_noise at slow and cold_fast by 5 and 1.5 % only. The gate density at 100 kHz, which it moves from about 10 to 51 to 58 nV/√Hz, is the gate_noise row of the project's own (at most 15 nV/√Hz), and the fault is aimed at that row.
 
+Short power-down pulses
+-----------------------
+
+A pd pulse of 0.2 µs from the operating point left the LNA current outside 1 % for 204.1 µs at slow (pdpulse testbench, extracted blocks), against the 200 µs of settle_pd. A minimum nfet driven from pddrive reset the start window's delay node, and at ss it needed 0.25 to 0.3 µs to take 22 pF under the Schmitt trigger's falling trip, while the clamps emptied vn, vsu, ird, vbias and vcas within a few nanoseconds. The chain then recovered through Rf, Rg and Rsf without their bypasses. Pulses of 5 ns to 0.2 µs settled in 164.7 to 204.1 µs at slow and 149.6 to 202.5 µs at hot_slow, and pulses of 0.3 µs or more restarted the window.
+
+A wider reset alone moved the band of failing pulse widths without closing it. At 4 µm with its gate on pd, a 20 ns pulse at slow still set the chain back without a restart (181.9 µs), and at 10 µm on pddrive or on pd a 5 ns pulse did (164.6 and 164.7 µs). xreset is now 10 µm with its gate on pd, ahead of the buffer, and xinputn is 0.5 µm by 3 µm, so pdbar falls slowly and the clamps act only after the delay node is empty. With xinputn at 0.6 and 1 µm, pulses of 5 and 8 ns at slow still moved the chain without a restart (110.2 and 134.0 µs). At 2 µm none did at slow, but with under 4 ns between the two thresholds. At 3 µm, over pulses of 4 ns to 0.2 µs at the five corners (``signoff sim signoff/kembias.toml pdpulse --corner tt,slow,fast,cold_fast,hot_slow --at width=...``, extracted blocks), every pulse that moved the LNA current by more than 1 % had first taken the delay node to 0.18 V or less. In a DC sweep of the buffer alone at 27 C its threshold moved from about 0.5 to 0.53 to 0.61 of vdd. Only the sizes of two devices changed, so the mismatch samples draw the same numbers as before.
+
 Planted faults
 --------------
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The kembias architecture was reviewed before design work by reviewers who had only the specification and that document. They worked concrete cases by hand against the kit's model files and ran no simulation. A second reading of the architecture added the last two rows. Each row below gives the failing case, its severity, the fix taken, and the run that covers it. The covering rows run in ``signoff run signoff/kembias.toml`` at tt, slow, fast, cold_fast and hot_slow, and the device margins in ``signoff run signoff/kembias_headroom.toml``. The review of the first cut added the next five rows, the review of the drawn core with the model the next three, the review of the work on gm over mismatch the next five, and the review of the drawn chain the last two.
+The kembias architecture was reviewed before design work by reviewers who had only the specification and that document. They worked concrete cases by hand against the kit's model files and ran no simulation. A second reading of the architecture added the last two rows. Each row below gives the failing case, its severity, the fix taken, and the run that covers it. The covering rows run in ``signoff run signoff/kembias.toml`` at tt, slow, fast, cold_fast and hot_slow, and the device margins in ``signoff run signoff/kembias_headroom.toml``. The review of the first cut added the next five rows, the review of the drawn core with the model the next three, the review of the work on gm over mismatch the next five, the review of the drawn chain the next two, and a testbench of short pd pulses the last row.
 
 .. list-table::
    :header-rows: 1
@@ -103,3 +103,7 @@ The kembias architecture was reviewed before design work by reviewers who had on
      - blocks the sign-off of the drawn core
      - ``make layout`` draws every block from its script and writes its LEF view from the drawn cell in the same step, and nothing built is committed. The sinks' filter was drawn into the core with its schematic, and the core's configuration checks DRC, LVS and the LEF view on every run.
      - signoff/kembias_core.toml (drc, lvs, lef) in every CI run, and the same checks in signoff/kembias_mirror.toml and signoff/kembias_pd.toml
+   * - A pd pulse under 0.25 µs clamps the chain without restarting the start window, so it recovers through unbypassed filters in 204 µs at slow.
+     - misses settle_pd
+     - xreset on pd at 10 µm, pdbar slowed
+     - settle_pd_pulse row, ``make pulses``

@@ -3,14 +3,14 @@
 # devices: name, type, finger w, l, fingers, drain, gate, source, body
 set devices {
     xinputp     p 1    0.15 1  pdbar     pd        vdd   vdd
-    xinputn     n 0.5  0.15 1  pdbar     pd        vss   vss
+    xinputn     n 0.5  3    1  pdbar     pd        vss   vss
     xdrivep     p 4    0.15 1  pddrive   pdbar     vdd   vdd
     xdriven     n 2    0.15 1  pddrive   pdbar     vss   vss
     xdrop       p 4    0.5  1  sense     sense     vdd   vdd
     xmirror     p 0.42 8    1  hold      sense     vdd   vdd
     xsense      n 4    0.5  1  hold      sense     vss   vss
     xcharge     p 0.42 0.15 1  charge    pddrive   vdd   vdd
-    xreset      n 0.42 0.15 1  delay     pddrive   vss   vss
+    xreset      n 10   0.15 1  delay     pd        vss   vss
     xhold       n 2    0.15 1  delay     hold      vss   vss
     xdump       p 0.42 0.15 1  delay     vdd       vdd   vdd
     xcollapse   p 0.42 0.15 1  hold      vdd       delay vdd

@@ -345,6 +345,24 @@ def test_pdrelease_settles_from_its_start(tmp_path):
     assert "ibias_ua" not in figures
 
 
+def test_pdpulse_settles_from_the_release(tmp_path):
+    time = np.linspace(0, 330e-6, 3301)
+    start = 10.2e-6
+    current = np.where(time < start, 1.6e-3,
+                       1.6e-3 * (1 - 0.5 * np.exp(-(time - start) / 12e-6)))
+    write_raw(tmp_path / "pdpulse.raw",
+              {"time": time, "lna_current": current, "start": np.full_like(time, start)})
+    figures = measure.bench_pdpulse(str(tmp_path))
+    assert figures["settle_us"] == pytest.approx(12 * math.log(50), rel=1e-2)
+
+
+def test_pdpulse_without_its_record_fails(tmp_path):
+    time = np.linspace(0, 1e-4, 101)
+    write_raw(tmp_path / "pdrelease.raw",
+              {"time": time, "lna_current": 1 + 0 * time, "start": 0 * time})
+    assert measure.main(["pdpulse", "--dir", str(tmp_path)]) == 1
+
+
 def test_ramp_gives_own_current(tmp_path):
     time = np.linspace(0, 400e-6, 4001)
     current = 1.6e-3 * (1 - np.exp(-time / 10e-6))

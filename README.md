@@ -99,7 +99,7 @@ This is the test command that .ci/run calls after it installs what the project u
 
 `make characteristics` writes doc/characteristics.rst, the datasheet's tables, and the model's two plots (doc/gate_noise.png and doc/gm_population.png) from the last `signoff run` of each configuration in build/signoff/. `make plots` runs the datasheet's sweeps (gm against temperature, the LNA device's size and an added source resistance, the impedance seen back from the gate, and the turn-on) and draws them into doc/ with their figures in doc/figures.rst. `make linearity` runs the two-tone testbenches at tt on the schematic and writes doc/linearity.rst. `make plots` and `make linearity` run outside CI on two cores.
 
-`make layout` draws kembias_core, kembias_mirror and kembias_pd with Magic, each into build/layout/BLOCK/ (BLOCK.mag, BLOCK.gds and the abstract view BLOCK.lef), which every sign-off run and testbench needs. `make picture` renders doc/kembias_layout.png from the three GDS files. `make cascode` runs the LNA's gain and noise figure at 2.4 GHz with kembias and with ideal bias sources over the decoupling at M2's gate at the five corners (bench/cascode.spice through bench/application.toml, outside CI, about 4 minutes on two cores).
+`make layout` draws kembias_core, kembias_mirror and kembias_pd with Magic, each into build/layout/BLOCK/ (BLOCK.mag, BLOCK.gds and the abstract view BLOCK.lef), which every sign-off run and testbench needs. `make picture` renders doc/kembias_layout.png from the three GDS files. `make cascode` runs the LNA's gain and noise figure at 2.4 GHz with kembias and with ideal bias sources over the decoupling at M2's gate at the five corners (bench/cascode.spice through bench/application.toml, outside CI, about 4 minutes on two cores). `make pulses` runs the pdpulse testbench at slow and hot_slow for power-down pulses from 2 ns to 0.5 µs (outside CI, 4 min 53 s on eight cores).
 
 ## Layout of the project
 
