@@ -611,6 +611,8 @@ Two causes were found. Every run of the extracted chain costs about 15 % more wi
 
 bench/nodesets.spice now sets gminsteps to 2, two fixed gmin steps and then source stepping. ripple at slow takes 18 s and an op sample at slow 11 to 24 s, and gm and the ripple figure agree with dynamic stepping within 1e-9 of themselves. The six op-based testbenches of the chain at slow took 4.8 CPU-minutes against 8.7 (``signoff sim signoff/kembias.toml ripple stability stability_release zback noise_lf noise_rf --corner slow``). The planted Rg bypass, which ran against two rows, runs against the gate-noise row alone. At commit 7147220 the run took 21 min 17 s on eight cores and 104 CPU-minutes (98.3 user, 5.7 system). On two cores (``taskset -c 0,1 bash .ci/run``, nproc 2, on a fresh clone of ea1c421, which adds a comment) it took 58 min 50 s and 112 CPU-minutes (106.3 user, 5.4 system), while ``make plots`` and ``make cascode`` ran on other cores of the machine. Both exceed 100 CPU-minutes by 4 and 12 %. The run on two cores finished within half of the 120 minutes, so the excess is in the CPU budget and not in the time. No further saving was found that changes no figure: the op testbench's 155 runs take about 20 to 25 CPU-minutes (an estimate from single runs), of which 5 s a run is the kit's model expansion for 1,584 MOS devices, 420 of them the core's dummies, and the model testbench 4 to 6 minutes a corner, about 100 s of it in the mismatch steps on the schematic.
 
+At commit 5af5037, with the pdpulse testbench added at five corners, ``/usr/bin/time -v bash .ci/run`` on a fresh clone took 12 min 20 s on eight cores and 61 CPU-minutes (56.2 user, 4.4 system). The drop against the run at 7147220 was not traced. A single ripple run at tt spends about 7 s in ngspice, as it did at that commit.
+
 Supply ripple at cold_fast
 --------------------------
 

@@ -64,12 +64,13 @@ The project's own rows:
 | gate_noise, density at the LNA gate at 100 kHz (nV/√Hz) | at most 15 | 9.30 | 8.67 | 10.55 | 10.06 | 9.15 | met |
 | z_back_peak, 1 to 100 MHz (ohm) | at most 100 | 75.1 | 83.9 | 66.1 | 67.5 | 82.5 | stretch, met |
 | stability_fvf_release, a quarter of the follower current (deg) | at least 45 | 73.4 | 79.9 | 62.9 | 65.2 | 73.7 | met |
+| settle_pd_pulse, settling after a 0.2 µs pd pulse from the operating point (µs) | at most 200 | 46.9 | 78.2 | 36.2 | 35.1 | 63.7 | met |
 | pd_current, own current with pd asserted (nA) | reported | 853 | 517 | 1548 | 1316 | 553 | reported |
 | pd_lna_current, LNA current with pd asserted (nA) | reported | 0.029 | 0.0039 | 0.83 | 0.020 | 0.31 | reported |
 | sat_margin, least vds − vdsat (mV), schematic | at least 50 | 92.0 | 77.7 | 62.9 | 97.5 | 83.0 | met |
 | injector current once running (nA), schematic | at most 1 | under 1e-12 | under 1e-12 | under 1e-12 | under 1e-12 | under 1e-12 | met |
 | mirror_filter, attenuation of vp at vpf at 100 kHz (dB), signoff/kembias_mirror.toml | at least 30 | 33.4 | 33.8 | 33.0 | 32.2 | 34.6 | met |
-| window, start window after pd release (µs), signoff/kembias_pd.toml | 80 to 200 | 120.8 | 149.5 | 98.2 | 94.9 | 148.4 | met |
+| window, start window after pd release (µs), signoff/kembias_pd.toml | 80 to 200 | 120.9 | 149.6 | 98.2 | 94.9 | 148.5 | met |
 
 With the LNA fixture's 5 pF at M2's gate, the LNA's gain at 2.4 GHz is 0.140 to 0.150 dB under its gain with ideal bias sources at the same voltages, and its noise figure 0.005 to 0.009 dB over. With 50 pF at M2's gate the differences are at most 0.031 and 0.002 dB (`make cascode`, extracted blocks). The difference is the impedance at M2's gate, so the LNA must carry that decoupling beside M2 (datasheet, Application).
 
@@ -93,7 +94,7 @@ Run the tests and the sign-off of every configuration in signoff/, then print si
 
     make test
 
-This is the test command that .ci/run calls after it installs what the project uses. `time bash .ci/run` in a fresh clone of 7147220 with an empty HOME took 21 min 17 s on this machine's eight cores, with 98.3 minutes of user and 5.7 minutes of system CPU time. The same on two of its cores (`taskset -c 0,1`, so that nproc is 2, in a fresh clone of ea1c421, which differs from 7147220 by a comment) took 58 min 50 s, with 106.3 minutes of user and 5.4 minutes of system CPU time. Both runs exceed the 100 CPU-minutes that a two-core machine would need to finish within 120 minutes at full use, by 4 and 12 %, while the two-core run itself finished in half that time. The model testbench takes 4 to 6 minutes a corner and the op testbench's 155 runs about 20 to 25 CPU-minutes (an estimate from single runs of 7.5 s, and 11 to 24 s where gmin stepping is needed), and every run of the extracted chain spends about 5 s of CPU time reading the kit's models for its 1,584 MOS devices. The design notes (Run time of the testbenches, and Run time with the drawn blocks) give where the time goes.
+This is the test command that .ci/run calls after it installs what the project uses. `/usr/bin/time -v bash .ci/run` in a fresh clone of 5af5037 with an empty HOME took 12 min 20 s on this machine's eight cores, with 56.2 minutes of user and 4.4 minutes of system CPU time, 61 CPU-minutes against the 100 that a two-core machine would need to finish within 120 minutes at full use. It was not run on two cores. The same command at 7147220, without the pdpulse testbench, took 21 min 17 s and 104 CPU-minutes. That drop was not traced, since a single ripple run at tt still spends about 7 s in ngspice, as it did then. The model testbench takes 4 to 6 minutes a corner and the op testbench's 155 runs about 20 to 25 CPU-minutes (an estimate from single runs of 7.5 s, and 11 to 24 s where gmin stepping is needed), and every run of the extracted chain spends about 5 s of CPU time reading the kit's models for its 1,584 MOS devices. The design notes (Run time of the testbenches, and Run time with the drawn blocks) give where the time goes.
 
 `make sim BENCH=ripple CORNER=slow` runs one testbench at one corner while designing. `make yield` runs the op testbench over 200 mismatch samples at cold_fast and at hot_slow under seed 11, another draw than the rows' own, and prints each population's mean, σ, least, largest and count outside the gm window (15 to 25 minutes a corner on two cores). `make crossings` runs the testbenches once at the crossings of the specification's ranges and writes doc/crossings.rst.
 
